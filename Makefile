@@ -1,0 +1,51 @@
+# kahlevel build
+
+PYTHON ?= python3
+CONFIG := signoff/kahlevel.toml
+CELLS := $(filter-out sym,$(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sch)))))
+NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+XSCHEM_FLAGS := -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
+
+.PHONY: all deps cells channel test lane lane-startup study signoff clean
+
+all: cells channel
+
+# PYTHON PACKAGES
+deps:
+	@$(PYTHON) -c 'import numpy, matplotlib, pytest' 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
+
+# LEAF CELLS
+cells: $(NETLISTS)
+
+build/cells/%.spice: cells/%/%.sch cells/%/%.sym $(wildcard cells/sym/*.sym) $(wildcard cells/*/*.sch)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem $(XSCHEM_FLAGS) -o $(@D) -N $(notdir $@) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+# CHANNEL
+channel: deps
+	$(PYTHON) channel/make_channel.py --output channel/channel.sp
+
+# TESTS
+test: deps all
+	$(PYTHON) -m pytest -q tests
+
+# LANE AT TYPICAL
+lane: deps all
+	LANE_PLOT=$(CURDIR)/doc/plots/eye_tt.png signoff sim $(CONFIG) lane --corner tt_25c
+
+# DIVIDER START STATE (the second state, 32 symbols)
+lane-startup: deps all
+	LANE_DIVIDER_STATE=1 LANE_SYMBOLS=32 LANE_PLOT=$(CURDIR)/build/eye_startup.png \
+	    signoff sim $(CONFIG) lane --corner tt_25c
+
+# LINEAR CHANNEL STUDY
+study: deps all
+	$(PYTHON) channel/linear_study.py
+
+signoff: deps all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,448 @@
+#!/usr/bin/env python3
+
+import argparse
+import dataclasses
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+GRAY = {0: (0, 0), 1: (0, 1), 2: (1, 1), 3: (1, 0)}
+LEVEL_OF = {bits: level for level, bits in GRAY.items()}
+EYES = ("lower", "middle", "upper")
+
+SEARCH_STEP = 0.25e-12         # grid of the sampling-instant search and the width scan
+MIN_ROWS = 10
+FLAT_TOLERANCE = 1e-6          # of the waveform's peak-to-peak value
+BISECTIONS = 60
+
+
+# PATTERN AND CODING
+
+def prbs7(nbits, seed=0x7F):
+    """Bits of the x^7 + x^6 + 1 Fibonacci LFSR.
+
+    Each step sends state bit 6 and then shifts the state left by one, with bit 6 XOR
+    bit 5 entering at bit 0. The first seven bits are therefore the seed read from
+    bit 6 down to bit 0 (all ones by default).
+    """
+    if not 0 < seed < 128:
+        raise ValueError(f"PRBS7 seed must be 1 to 127, not {seed}")
+    if nbits < 0:
+        raise ValueError(f"bit count must not be negative, not {nbits}")
+    state = seed
+    bits = []
+    for _ in range(nbits):
+        bits.append((state >> 6) & 1)
+        feedback = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | feedback) & 0x7F
+    return bits
+
+
+def symbols_from_bits(bits):
+    if len(bits) % 2:
+        raise ValueError(f"an odd number of bits ({len(bits)}) does not make whole symbols")
+    try:
+        return [LEVEL_OF[(bits[n], bits[n + 1])] for n in range(0, len(bits), 2)]
+    except KeyError as error:
+        raise ValueError(f"not a bit pair: {error.args[0]}") from None
+
+
+def bits_from_symbols(levels):
+    bits = []
+    for level in levels:
+        if level not in GRAY:
+            raise ValueError(f"not a PAM4 level: {level!r}")
+        bits.extend(GRAY[level])
+    return bits
+
+
+# INPUT FILES
+
+def load_wave(path):
+    """Time and value columns of an ngspice wrdata file, as numpy arrays.
+
+    A first line without any number is taken as the vector names that wrdata writes
+    with wr_vecnames set. Exact repeats of a time point, which ngspice writes at some
+    breakpoints, are merged and keep the last value.
+    """
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+
+    rows = []
+    width = None
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if not rows and width is None and not any(_is_number(field) for field in fields):
+            width = len(fields)
+            continue
+        if width is None:
+            width = len(fields)
+        if len(fields) < 2 or len(fields) != width:
+            raise ValueError(f"{path}:{number}: expected {max(width, 2)} columns, found {len(fields)}")
+        try:
+            time, value = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not (math.isfinite(time) and math.isfinite(value)):
+            raise ValueError(f"{path}:{number}: NaN or infinite value")
+        rows.append((time, value))
+
+    if len(rows) < MIN_ROWS:
+        raise ValueError(f"{path}: {len(rows)} data rows, at least {MIN_ROWS} are needed")
+
+    data = np.array(rows)
+    t, v = data[:, 0], data[:, 1]
+    repeat = np.append(t[1:] == t[:-1], False)
+    t, v = t[~repeat], v[~repeat]
+    backwards = np.nonzero(np.diff(t) <= 0)[0]
+    if backwards.size:
+        index = backwards[0] + 1
+        raise ValueError(f"{path}: time goes backwards at {t[index]:.6e} s (after {t[index - 1]:.6e} s)")
+    return t, v
+
+
+def load_levels(path):
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+    levels = []
+    for number, line in enumerate(text.rstrip().splitlines(), 1):
+        if not re.fullmatch(r"[0-3]", line.strip()):
+            raise ValueError(f"{path}:{number}: not a PAM4 level 0 to 3: {line.strip()!r}")
+        levels.append(int(line))
+    if not levels:
+        raise ValueError(f"{path}: no levels")
+    return levels
+
+
+def _is_number(field):
+    try:
+        float(field)
+    except ValueError:
+        return False
+    return True
+
+
+# RECEIVER
+
+@dataclasses.dataclass
+class Result:
+    t_first: float
+    checked: tuple
+    latency_s: float
+    level_means: list
+    thresholds: list
+    symbols_checked: int
+    symbol_errors: int
+    bit_errors: int
+    bits_checked: int
+    eye_heights_v: list        # lower, middle, upper
+    eye_widths_ui: list
+    eye_width_ui: float
+    worst_eye: str             # name of the narrowest eye
+    outer_swing: float
+    rlm_pct: float
+    decisions: list
+
+    def figures(self):
+        figures = {
+            "bit_errors": self.bit_errors,
+            "bits_checked": self.bits_checked,
+            "symbol_errors": self.symbol_errors,
+            "outer_swing_vppd": self.outer_swing,
+            "eye_width_ui": self.eye_width_ui,
+        }
+        for name, height in zip(EYES, self.eye_heights_v):
+            figures[f"eye_{name}_height_v"] = height
+        for name, width in zip(EYES, self.eye_widths_ui):
+            figures[f"eye_{name}_width_ui"] = width
+        figures["rlm_pct"] = self.rlm_pct
+        figures["latency_ps"] = self.latency_s * 1e12
+        return figures
+
+
+class _Samples:
+    """Samples of the checked symbols for any sampling offset, grouped by sent level."""
+
+    def __init__(self, t, v, centres, labels):
+        self.t, self.v = t, v
+        self.centres = centres
+        self.groups = [np.nonzero(labels == level)[0] for level in range(4)]
+
+    def values(self, offsets):
+        times = self.centres[None, :] + np.asarray(offsets, dtype=float)[:, None]
+        values = np.interp(times, self.t, self.v)
+        values[(times < self.t[0]) | (times > self.t[-1])] = np.nan
+        return values
+
+    def extremes(self, offsets):
+        """Per-level minimum and maximum, each of shape (offsets, 4)."""
+        offsets = np.atleast_1d(np.asarray(offsets, dtype=float))
+        low = np.empty((offsets.size, 4))
+        high = np.empty((offsets.size, 4))
+        chunk = max(1, 2_000_000 // self.centres.size)
+        for begin in range(0, offsets.size, chunk):
+            values = self.values(offsets[begin:begin + chunk])
+            for level, members in enumerate(self.groups):
+                low[begin:begin + chunk, level] = values[:, members].min(axis=1)
+                high[begin:begin + chunk, level] = values[:, members].max(axis=1)
+        return low, high
+
+
+def _heights(low, high):
+    """Vertical opening of each eye against the other levels, shape (offsets, 3)."""
+    return np.stack([low[:, j + 1:].min(axis=1) - high[:, :j + 1].max(axis=1) for j in range(3)], axis=1)
+
+
+def _margins(low, high, thresholds):
+    """Distance of the nearest sample to each fixed threshold, negative when one is on the wrong side."""
+    return np.stack([np.minimum(low[:, j + 1:].min(axis=1) - thresholds[j],
+                                thresholds[j] - high[:, :j + 1].max(axis=1)) for j in range(3)], axis=1)
+
+
+def _edge(inside, outside, good):
+    """Boundary of good() between an offset inside the region and one outside it."""
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (inside + outside)
+        if good(middle):
+            inside = middle
+        else:
+            outside = middle
+    return 0.5 * (inside + outside)
+
+
+def _run_edges(grid, good_mask, centre_index, good):
+    """Ends of the contiguous good run around centre_index, refined between grid points."""
+    bad = np.nonzero(~good_mask)[0]
+    before = bad[bad < centre_index]
+    after = bad[bad > centre_index]
+    left = grid[0] if before.size == 0 else _edge(grid[before[-1] + 1], grid[before[-1]], good)
+    right = grid[-1] if after.size == 0 else _edge(grid[after[0] - 1], grid[after[0]], good)
+    return left, right
+
+
+def analyse(t, v, sent, ui, t_first, checked, max_latency=3e-9):
+    """Decide the checked symbols of a far-pad waveform and measure its three eyes.
+
+    Symbol k is sampled at t_first + (k + 0.5) * ui + latency_s. The offset latency_s
+    is searched over [0, max_latency], and the one that maximises the worst vertical
+    opening, judged with the sent labels, is kept. Where that maximum is flat (ideal
+    edges), the centre of the flat run is taken.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    start, stop = checked
+    if not ui > 0:
+        raise ValueError(f"unit interval must be positive, not {ui}")
+    if not max_latency >= 0:
+        raise ValueError(f"maximum latency must not be negative, not {max_latency}")
+    if not 0 <= start < stop <= len(sent):
+        raise ValueError(f"checked symbols {start}:{stop} are not within the {len(sent)} sent")
+    labels = np.array(sent[start:stop])
+    if not np.isin(labels, list(GRAY)).all():
+        raise ValueError("sent levels must be 0 to 3")
+    missing = [level for level in range(4) if level not in labels]
+    if missing:
+        raise ValueError(f"checked symbols never send level {', '.join(map(str, missing))}")
+
+    centres = t_first + (np.arange(start, stop) + 0.5) * ui
+    if centres[0] < t[0] or centres[-1] + max_latency > t[-1]:
+        raise ValueError(
+            f"waveform {t[0]:.4e} to {t[-1]:.4e} s does not hold every checked symbol "
+            f"({centres[0]:.4e} to {centres[-1] + max_latency:.4e} s with the maximum latency)")
+    samples = _Samples(t, v, centres, labels)
+    tolerance = FLAT_TOLERANCE * float(np.ptp(v))
+
+    # SAMPLING INSTANT
+    grid = np.linspace(0.0, max_latency, int(math.ceil(max_latency / SEARCH_STEP)) + 1)
+    worst = _heights(*samples.extremes(grid)).min(axis=1)
+    best = int(np.argmax(worst))
+    level = worst[best] - tolerance
+
+    def flat(offset):
+        return _heights(*samples.extremes(offset)).min() >= level
+
+    left, right = _run_edges(grid, worst >= level, best, flat)
+    latency = 0.5 * (left + right)
+
+    # DECISIONS
+    values = samples.values([latency])[0]
+    means = [float(values[members].mean()) for members in samples.groups]
+    thresholds = [0.5 * (means[j] + means[j + 1]) for j in range(3)]
+    decided = (values[:, None] > np.array(thresholds)[None, :]).sum(axis=1)
+    sent_bits = np.array(bits_from_symbols(labels.tolist()))
+    decided_bits = np.array(bits_from_symbols(decided.tolist()))
+    heights = _heights(*samples.extremes(latency))[0]
+
+    # EYE WIDTHS
+    steps = int(math.ceil(ui / SEARCH_STEP))
+    scan = latency + np.linspace(-ui, ui, 2 * steps + 1)
+    with np.errstate(invalid="ignore"):
+        margins = _margins(*samples.extremes(scan), thresholds)
+    widths = []
+    for j in range(3):
+        def open_(offset, j=j):
+            with np.errstate(invalid="ignore"):
+                return bool(_margins(*samples.extremes(offset), thresholds)[0, j] > 0)
+        if not margins[steps, j] > 0:
+            widths.append(0.0)
+            continue
+        with np.errstate(invalid="ignore"):
+            mask = margins[:, j] > 0
+        low_edge, high_edge = _run_edges(scan, mask, steps, open_)
+        widths.append(float(min((high_edge - low_edge) / ui, 1.0)))
+
+    spacings = np.diff(means)
+    swing = means[3] - means[0]
+    return Result(
+        t_first=float(t_first),
+        checked=(start, stop),
+        latency_s=float(latency),
+        level_means=means,
+        thresholds=thresholds,
+        symbols_checked=int(labels.size),
+        symbol_errors=int((decided != labels).sum()),
+        bit_errors=int((decided_bits != sent_bits).sum()),
+        bits_checked=int(sent_bits.size),
+        eye_heights_v=[float(height) for height in heights],
+        eye_widths_ui=widths,
+        eye_width_ui=min(widths),
+        worst_eye=EYES[int(np.argmin(widths))],
+        outer_swing=float(swing),
+        rlm_pct=float(100.0 * 3.0 * spacings.min() / swing) if swing else float("nan"),
+        decisions=decided.tolist(),
+    )
+
+
+# ENERGY
+
+def energy_pj_per_bit(t, i, vdd, t0, t1, bits, drawn_negative=False):
+    """Supply energy over [t0, t1] per bit, in pJ.
+
+    The current is positive when drawn from the supply. A file in the other
+    convention (ngspice's i(vsource)) needs drawn_negative=True.
+    """
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if drawn_negative:
+        i = -i
+    if not bits > 0:
+        raise ValueError(f"bit count must be positive, not {bits}")
+    if not t0 < t1:
+        raise ValueError(f"energy window {t0:.4e} to {t1:.4e} s is empty")
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"energy window {t0:.4e} to {t1:.4e} s is outside the data ({t[0]:.4e} to {t[-1]:.4e} s)")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    currents = np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]))
+    charge = float(np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times)))
+    if charge < 0:
+        raise ValueError("supply charge over the window is negative, so the current sign convention is wrong")
+    return vdd * charge / bits * 1e12
+
+
+# EYE PLOT
+
+def plot_eye(t, v, ui, result, sent, checked, path):
+    """Far-pad eye over two UI around the sampling instant, thresholds dashed."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    start, stop = checked
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    phase = np.linspace(-1.0, 1.0, 201)
+    instants = result.t_first + (np.arange(start, stop) + 0.5) * ui + result.latency_s
+    traces = np.interp(instants[:, None] + phase[None, :] * ui, t, v)
+    colours = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for row, level in zip(traces, sent[start:stop]):
+        axes.plot(phase, row, color=colours[level], linewidth=0.5, alpha=0.4)
+    for threshold in result.thresholds:
+        axes.axhline(threshold, color="black", linestyle="--", linewidth=0.8)
+    axes.axvline(0.0, color="grey", linewidth=0.6)
+    axes.set_xlim(-1.0, 1.0)
+    axes.set_xlabel("time from sampling instant (UI)")
+    axes.set_ylabel("far-pad differential voltage (V)")
+    axes.set_title(f"Far-pad eye, {result.symbols_checked} symbols, {result.bit_errors} bit errors, "
+                   f"worst eye {result.eye_width_ui:.2f} UI ({result.worst_eye})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# COMMAND LINE
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        raise SystemExit(f"{self.prog}: {message}")
+
+
+def _pair(text, convert):
+    first, colon, second = text.partition(":")
+    if not colon:
+        raise argparse.ArgumentTypeError(f"expected A:B, not {text!r}")
+    try:
+        return convert(first), convert(second)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"cannot read {text!r}") from None
+
+
+def main(argv=None):
+    parser = _Parser(description="Far-pad eye, errors, swing and energy of a lane run.")
+    parser.add_argument("--wave", required=True, help="wrdata file of the far-pad differential voltage")
+    parser.add_argument("--sent", required=True, help="sent PAM4 levels, one a line")
+    parser.add_argument("--ui", type=float, required=True, help="unit interval (s)")
+    parser.add_argument("--t-first", type=float, required=True, help="launch time of symbol 0 (s)")
+    parser.add_argument("--checked", type=lambda text: _pair(text, int), required=True,
+                        help="checked symbols START:STOP, STOP excluded")
+    parser.add_argument("--max-latency", type=float, default=3e-9, help="latency search range (s)")
+    parser.add_argument("--supply", help="wrdata file of the supply current, positive when drawn")
+    parser.add_argument("--current-drawn-negative", action="store_true",
+                        help="the supply file is negative when current is drawn")
+    parser.add_argument("--vdd", type=float, help="supply voltage (V)")
+    parser.add_argument("--window", type=lambda text: _pair(text, float),
+                        help="energy window T0:T1 (s), bits counted at 2 per UI")
+    parser.add_argument("--plot", help="PNG of the far-pad eye")
+    args = parser.parse_args(argv)
+    energy_options = (args.supply, args.vdd, args.window)
+    if any(option is not None for option in energy_options) and None in energy_options:
+        parser.error("--supply, --vdd and --window go together")
+
+    try:
+        t, v = load_wave(args.wave)
+        sent = load_levels(args.sent)
+        result = analyse(t, v, sent, args.ui, args.t_first, args.checked, args.max_latency)
+        figures = result.figures()
+        if args.supply:
+            supply_t, current = load_wave(args.supply)
+            t0, t1 = args.window
+            figures["energy_pj_per_bit"] = energy_pj_per_bit(
+                supply_t, current, args.vdd, t0, t1, 2 * (t1 - t0) / args.ui,
+                drawn_negative=args.current_drawn_negative)
+        if args.plot:
+            plot_eye(t, v, args.ui, result, sent, args.checked, args.plot)
+    except (ValueError, OSError) as error:
+        print(f"lanemeasure: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

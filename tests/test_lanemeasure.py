@@ -1,0 +1,404 @@
+import itertools
+import pathlib
+import struct
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+
+import lanemeasure as lm  # noqa: E402
+
+UI = 62.5e-12
+EDGE = 15e-12                  # full ramp between any two levels
+T_FIRST = 0.2e-9
+DELAY = 0.7321e-9              # off the 0.25 ps search grid on purpose
+MAX_LATENCY = 1.5e-9
+PREROLL = 16
+CHECKED = (PREROLL, PREROLL + 127)
+LEVELS = (-0.3, -0.1, 0.1, 0.3)
+SENT = lm.symbols_from_bits(lm.prbs7(2 * (CHECKED[1] + 8)))
+
+
+# IDEAL WAVEFORM
+
+def ideal_wave(received, levels=LEVELS, delay=DELAY, edge=EDGE):
+    """Straight-line ramps of duration edge, centred on each symbol boundary."""
+    times = [0.0]
+    values = [levels[received[0]]]
+    for k in range(1, len(received)):
+        boundary = T_FIRST + k * UI + delay
+        times += [boundary - edge / 2, boundary + edge / 2]
+        values += [levels[received[k - 1]], levels[received[k]]]
+    times.append(T_FIRST + (len(received) + 2) * UI + MAX_LATENCY)
+    values.append(levels[received[-1]])
+    return np.array(times), np.array(values)
+
+
+def ramp_fraction(levels, before, after, eye):
+    """Fraction of the ramp at which a before -> after transition crosses the eye's midpoint."""
+    threshold = 0.5 * (levels[eye] + levels[eye + 1])
+    return (threshold - levels[before]) / (levels[after] - levels[before])
+
+
+def expected_width_ui(levels, eye, edge=EDGE):
+    crossing = [ramp_fraction(levels, a, b, eye)
+                for a, b in itertools.product(range(4), repeat=2) if (a > eye) != (b > eye)]
+    return 1.0 - edge * (max(crossing) - min(crossing)) / UI
+
+
+def measure(wave, sent=SENT, **options):
+    t, v = wave
+    return lm.analyse(t, v, sent, UI, T_FIRST, CHECKED, max_latency=MAX_LATENCY, **options)
+
+
+def test_every_transition_is_checked():
+    start, stop = CHECKED
+    pairs = {(SENT[k - 1], SENT[k]) for k in range(start, stop + 1)}
+    assert len(pairs) == 16
+
+
+def test_ideal_eye_matches_analytic_widths():
+    result = measure(ideal_wave(SENT))
+
+    assert result.bit_errors == 0
+    assert result.symbol_errors == 0
+    assert result.bits_checked == 254
+    assert result.latency_s == pytest.approx(DELAY, abs=1e-15)
+    assert result.level_means == pytest.approx(LEVELS, abs=1e-12)
+    assert result.thresholds == pytest.approx([-0.2, 0.0, 0.2], abs=1e-12)
+    assert result.eye_heights_v == pytest.approx([0.2, 0.2, 0.2], abs=1e-9)
+    assert result.outer_swing == pytest.approx(0.6, abs=1e-12)
+    assert result.rlm_pct == pytest.approx(100.0, abs=1e-9)
+
+    # outer eyes lose 2/3 of the edge (1/6 to 5/6 crossings), the middle eye 1/2
+    outer = 1.0 - 2.0 / 3.0 * EDGE / UI
+    middle = 1.0 - 0.5 * EDGE / UI
+    assert result.eye_widths_ui == pytest.approx([outer, middle, outer], abs=1e-6)
+    assert result.eye_width_ui == pytest.approx(outer, abs=1e-6)
+
+
+def test_scaled_wave_doubles_heights_not_widths():
+    base = measure(ideal_wave(SENT))
+    double = measure(ideal_wave(SENT, levels=[2 * level for level in LEVELS]))
+
+    assert double.eye_heights_v == pytest.approx([2 * h for h in base.eye_heights_v], abs=1e-9)
+    assert double.outer_swing == pytest.approx(1.2, abs=1e-12)
+    assert double.eye_widths_ui == pytest.approx(base.eye_widths_ui, abs=1e-6)
+    assert double.latency_s == pytest.approx(DELAY, abs=1e-15)
+
+
+def test_inverted_wave_gives_errors():
+    t, v = ideal_wave(SENT)
+    result = measure((t, -v))
+
+    assert result.bit_errors > result.bits_checked // 4
+    assert max(result.eye_heights_v) < 0
+
+
+def plant(pattern, wrong):
+    """Received levels with the middle symbol of the first checked pattern replaced."""
+    start, stop = CHECKED
+    for k in range(start + 1, stop - 1):
+        if tuple(SENT[k - 1:k + 2]) == pattern:
+            received = list(SENT)
+            received[k] = wrong
+            return received
+    raise AssertionError(f"pattern {pattern} is not in the checked symbols")
+
+
+@pytest.mark.parametrize("pattern, wrong, bits", [
+    ((0, 1, 0), 0, 1),             # adjacent level, one Gray bit
+    ((3, 2, 3), 3, 1),
+    ((2, 0, 2), 2, 2),             # 0 read as 2, both bits
+    ((1, 3, 1), 1, 2),             # 3 read as 1, both bits
+])
+def test_planted_symbol_error_counts_gray_bits(pattern, wrong, bits):
+    result = measure(ideal_wave(plant(pattern, wrong)))
+
+    assert result.symbol_errors == 1
+    assert result.bit_errors == bits
+    assert result.latency_s == pytest.approx(DELAY, abs=1e-15)
+
+
+@pytest.mark.parametrize("levels, worst, other", [
+    ((-0.3, -0.1, 0.1, 0.2), "upper", "lower"),
+    ((-0.2, -0.1, 0.1, 0.3), "lower", "upper"),
+])
+def test_worst_eye_is_picked_in_both_orders(levels, worst, other):
+    result = measure(ideal_wave(SENT, levels=levels))
+    widths = dict(zip(lm.EYES, result.eye_widths_ui))
+    heights = dict(zip(lm.EYES, result.eye_heights_v))
+
+    assert result.bit_errors == 0
+    assert result.worst_eye == worst
+    assert widths[worst] == pytest.approx(1.0 - 0.8 * EDGE / UI, abs=1e-6)
+    assert widths[other] == pytest.approx(1.0 - 0.6 * EDGE / UI, abs=1e-6)
+    assert widths["middle"] == pytest.approx(1.0 - 0.5 * EDGE / UI, abs=1e-6)
+    for eye, name in enumerate(lm.EYES):
+        assert widths[name] == pytest.approx(expected_width_ui(levels, eye), abs=1e-6)
+    assert result.eye_width_ui == pytest.approx(widths[worst], abs=1e-12)
+    assert heights[worst] == pytest.approx(0.1, abs=1e-9)
+    assert heights[other] == pytest.approx(0.2, abs=1e-9)
+    assert result.rlm_pct == pytest.approx(100.0 * 3 * 0.1 / 0.5, abs=1e-9)
+
+
+def test_closed_eye_has_zero_width():
+    # level 2 sits on level 1, so the middle eye cannot open
+    result = measure(ideal_wave(SENT, levels=(-0.3, -0.1, -0.1, 0.3)))
+
+    assert result.eye_widths_ui[1] == 0.0
+    assert result.eye_width_ui == 0.0
+    assert result.worst_eye == "middle"
+
+
+# ENERGY
+
+def test_energy_of_constant_current():
+    t = np.linspace(0.0, 10e-9, 101)
+    current = np.full_like(t, 12e-3)
+    energy = lm.energy_pj_per_bit(t, current, 0.7, 1.03e-9, 5.03e-9, 128)
+
+    assert energy == pytest.approx(0.7 * 12e-3 * 4e-9 / 128 * 1e12, rel=1e-12)
+
+
+def test_energy_window_ends_are_interpolated():
+    t = np.linspace(0.0, 10e-9, 11)
+    current = 1e-3 + 1e6 * t                    # 1 mA plus 1 mA/ns
+    energy = lm.energy_pj_per_bit(t, current, 1.0, 0.5e-9, 2.5e-9, 10)
+    charge = 1e-3 * 2e-9 + 0.5 * 1e6 * (2.5e-9 ** 2 - 0.5e-9 ** 2)
+
+    assert energy == pytest.approx(charge / 10 * 1e12, rel=1e-9)
+
+
+def test_energy_sign_needs_the_flag():
+    t = np.linspace(0.0, 10e-9, 101)
+    drawn = np.full_like(t, -5e-3)
+
+    with pytest.raises(ValueError):
+        lm.energy_pj_per_bit(t, drawn, 0.7, 1e-9, 2e-9, 32)
+    assert lm.energy_pj_per_bit(t, drawn, 0.7, 1e-9, 2e-9, 32, drawn_negative=True) == \
+        pytest.approx(0.7 * 5e-3 * 1e-9 / 32 * 1e12, rel=1e-12)
+
+
+@pytest.mark.parametrize("t0, t1, bits", [
+    (-1e-9, 2e-9, 32), (9e-9, 11e-9, 32), (2e-9, 1e-9, 32), (1e-9, 2e-9, 0), (1e-9, 2e-9, -4),
+])
+def test_energy_rejects_bad_window(t0, t1, bits):
+    t = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        lm.energy_pj_per_bit(t, np.full_like(t, 1e-3), 0.7, t0, t1, bits)
+
+
+# PATTERN AND CODING
+
+def test_prbs7_period_and_states():
+    bits = lm.prbs7(3 * 127)
+
+    assert bits[:7] == [1] * 7
+    assert bits[127:254] == bits[:127] and bits[254:] == bits[:127]
+    assert sum(bits[:127]) == 64
+    cyclic = bits[:127] + bits[:6]
+    states = {int("".join(map(str, cyclic[n:n + 7])), 2) for n in range(127)}
+    assert states == set(range(1, 128))
+
+
+def test_prbs7_recurrence():
+    bits = lm.prbs7(300, seed=0x35)
+    assert all(bits[n] == bits[n - 6] ^ bits[n - 7] for n in range(7, 300))
+    with pytest.raises(ValueError):
+        lm.prbs7(10, seed=0)
+
+
+def test_gray_round_trip():
+    assert [lm.GRAY[level] for level in range(4)] == [(0, 0), (0, 1), (1, 1), (1, 0)]
+    assert lm.symbols_from_bits([0, 0, 0, 1, 1, 1, 1, 0]) == [0, 1, 2, 3]
+    bits = lm.prbs7(254)
+    assert lm.bits_from_symbols(lm.symbols_from_bits(bits)) == bits
+    for a, b in itertools.product(range(4), repeat=2):
+        distance = sum(x != y for x, y in zip(lm.GRAY[a], lm.GRAY[b]))
+        assert distance == (abs(a - b) if abs(a - b) < 3 else 1)
+    with pytest.raises(ValueError):
+        lm.symbols_from_bits([1, 0, 1])
+    with pytest.raises(ValueError):
+        lm.bits_from_symbols([4])
+
+
+# FILES AND COMMAND LINE
+
+def write_wrdata(path, t, v):
+    """ngspice wrdata layout, with the time column repeated before the second vector."""
+    with open(path, "w") as file:
+        for time, value in zip(t, v):
+            file.write(f" {time:.8e}  {value:.8e}  {time:.8e}  {0.0:.8e} \n")
+
+
+def write_lane_files(directory, wave=None, sent=SENT):
+    t, v = ideal_wave(SENT) if wave is None else wave
+    write_wrdata(directory / "far.txt", t, v)
+    (directory / "sent.txt").write_text("".join(f"{level}\n" for level in sent))
+    supply_t = np.linspace(0.0, t[-1], 200)
+    write_wrdata(directory / "supply.txt", supply_t, np.full_like(supply_t, 10e-3))
+
+
+def lane_arguments(directory):
+    return ["--wave", str(directory / "far.txt"), "--sent", str(directory / "sent.txt"),
+            "--ui", f"{UI:.6e}", "--t-first", f"{T_FIRST:.6e}", "--checked", f"{CHECKED[0]}:{CHECKED[1]}",
+            "--max-latency", f"{MAX_LATENCY:.6e}"]
+
+
+def run_cli(arguments, capsys):
+    status = lm.main(arguments)
+    output = capsys.readouterr()
+    figures = {}
+    for line in output.out.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return status, figures, output
+
+
+def test_load_wave_merges_repeated_time_points(tmp_path):
+    t, v = ideal_wave(SENT)
+    t = np.insert(t, 5, t[5])
+    v = np.insert(v, 5, 9.0)
+    write_wrdata(tmp_path / "far.txt", t, v)
+    loaded_t, loaded_v = lm.load_wave(tmp_path / "far.txt")
+
+    assert loaded_t.size == t.size - 1
+    assert np.all(np.diff(loaded_t) > 0)
+    assert loaded_v[5] == LEVELS[SENT[2]]
+
+
+def test_cli_reports_every_figure(tmp_path, capsys):
+    write_lane_files(tmp_path)
+    window = f"{T_FIRST + CHECKED[0] * UI:.6e}:{T_FIRST + CHECKED[1] * UI:.6e}"
+    arguments = lane_arguments(tmp_path) + ["--supply", str(tmp_path / "supply.txt"),
+                                            "--vdd", "0.7", "--window", window]
+    status, figures, _ = run_cli(arguments, capsys)
+
+    assert status == 0
+    assert list(figures) == [
+        "bit_errors", "bits_checked", "symbol_errors", "outer_swing_vppd", "eye_width_ui",
+        "eye_lower_height_v", "eye_middle_height_v", "eye_upper_height_v",
+        "eye_lower_width_ui", "eye_middle_width_ui", "eye_upper_width_ui",
+        "rlm_pct", "latency_ps", "energy_pj_per_bit"]
+    assert figures["bit_errors"] == 0 and figures["bits_checked"] == 254
+    assert figures["outer_swing_vppd"] == pytest.approx(0.6, rel=1e-5)
+    assert figures["eye_middle_width_ui"] == pytest.approx(1.0 - 0.5 * EDGE / UI, rel=1e-5)
+    assert figures["latency_ps"] == pytest.approx(DELAY * 1e12, abs=1e-3)
+    # 10 mA at 0.7 V is 7 mW, over 32 Gb/s
+    assert figures["energy_pj_per_bit"] == pytest.approx(7e-3 / 32e9 * 1e12, rel=1e-5)
+
+
+GARBLED_WAVES = {
+    "missing": None,
+    "empty": "",
+    "short": "".join(f"{n}e-12 0.1\n" for n in range(5)),
+    "text": "".join(f"{n}e-12 0.1\n" for n in range(20)).replace("7e-12 0.1", "7e-12 high"),
+    "nan": "".join(f"{n}e-12 0.1\n" for n in range(20)).replace("7e-12 0.1", "7e-12 nan"),
+    "inf": "".join(f"{n}e-12 0.1\n" for n in range(20)).replace("7e-12 0.1", "7e-12 inf"),
+    "backwards": "".join(f"{n}e-12 0.1\n" for n in range(20)).replace("7e-12", "5e-12"),
+    "one column": "".join(f"{n}e-12\n" for n in range(20)),
+    "torn row": "".join(f"{n}e-12 0.1 {n}e-12 0.2\n" for n in range(20)).replace("7e-12 0.1 7e-12 0.2", "7e-12 0.1"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED_WAVES)
+def test_garbled_wave_fails(tmp_path, capsys, case):
+    path = tmp_path / "wave.txt"
+    if GARBLED_WAVES[case] is not None:
+        path.write_text(GARBLED_WAVES[case])
+    with pytest.raises(ValueError):
+        lm.load_wave(path)
+
+    write_lane_files(tmp_path)
+    arguments = lane_arguments(tmp_path)
+    arguments[1] = str(path)
+    status, figures, output = run_cli(arguments, capsys)
+    assert status == 1 and not figures
+    assert output.err and "Error" not in output.out
+
+
+GARBLED_LEVELS = {
+    "missing": None,
+    "empty": "",
+    "level 4": "0\n1\n4\n2\n",
+    "negative": "0\n-1\n2\n",
+    "fraction": "0\n1.0\n2\n",
+    "text": "0\nthree\n",
+    "blank line": "0\n\n1\n",
+}
+
+
+@pytest.mark.parametrize("case", GARBLED_LEVELS)
+def test_garbled_levels_fail(tmp_path, capsys, case):
+    path = tmp_path / "levels.txt"
+    if GARBLED_LEVELS[case] is not None:
+        path.write_text(GARBLED_LEVELS[case])
+    with pytest.raises(ValueError):
+        lm.load_levels(path)
+
+    write_lane_files(tmp_path)
+    arguments = lane_arguments(tmp_path)
+    arguments[3] = str(path)
+    status, figures, output = run_cli(arguments, capsys)
+    assert status == 1 and not figures
+    assert output.err and "Error" not in output.out
+
+
+@pytest.mark.parametrize("change", [
+    ["--checked", "16-143"], ["--checked", "100:20"], ["--checked", "0:9999"], ["--ui", "-1"],
+    ["--max-latency", "40e-9"], ["--supply", "supply.txt"], ["--window", "1e-9:2e-9"],
+])
+def test_bad_arguments_fail(tmp_path, capsys, change):
+    write_lane_files(tmp_path)
+    arguments = lane_arguments(tmp_path) + change
+    try:
+        status = lm.main(arguments)
+    except SystemExit as stop:
+        status = 1 if isinstance(stop.code, str) else stop.code
+    output = capsys.readouterr()
+    assert status == 1
+    assert "Error" not in output.out and "=" not in output.out
+
+
+def test_short_wave_for_the_latency_range_fails():
+    t, v = ideal_wave(SENT)
+    keep = t < T_FIRST + CHECKED[1] * UI + DELAY
+    with pytest.raises(ValueError):
+        lm.analyse(t[keep], v[keep], SENT, UI, T_FIRST, CHECKED, max_latency=MAX_LATENCY)
+
+
+def test_checked_without_every_level_fails():
+    sent = [0, 1, 2] * 60
+    t, v = ideal_wave(sent)
+    with pytest.raises(ValueError):
+        lm.analyse(t, v, sent, UI, T_FIRST, (16, 143), max_latency=MAX_LATENCY)
+
+
+def test_tool_exit_status(tmp_path):
+    write_lane_files(tmp_path)
+    good = subprocess.run([sys.executable, str(BENCHES / "lanemeasure.py")] + lane_arguments(tmp_path),
+                          capture_output=True, text=True)
+    (tmp_path / "sent.txt").write_text("0\n1\n4\n")
+    bad = subprocess.run([sys.executable, str(BENCHES / "lanemeasure.py")] + lane_arguments(tmp_path),
+                         capture_output=True, text=True)
+
+    assert good.returncode == 0 and "bit_errors = 0" in good.stdout.splitlines()
+    assert bad.returncode == 1 and bad.stdout == "" and "level" in bad.stderr
+
+
+def test_eye_plot(tmp_path):
+    pytest.importorskip("matplotlib")
+    wave = ideal_wave(SENT)
+    result = measure(wave)
+    path = tmp_path / "eye.png"
+    lm.plot_eye(*wave, UI, result, SENT, CHECKED, path)
+
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    width, height = struct.unpack(">II", header[16:24])
+    assert (width, height) == (600, 400)

@@ -1,0 +1,2 @@
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/cells
