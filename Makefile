@@ -18,9 +18,10 @@ deps:
 # LEAF CELLS
 cells: $(NETLISTS)
 
-build/cells/%.spice: cells/%/%.sch cells/%/%.sym $(wildcard cells/sym/*.sym) $(wildcard cells/*/*.sch)
+.SECONDEXPANSION:
+build/cells/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym $(wildcard cells/sym/*.sym) $(wildcard cells/*/*.sch) $(wildcard cells/*/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem $(XSCHEM_FLAGS) -o $(@D) -N $(notdir $@) $<
+	xschem $(XSCHEM_FLAGS) -o $(@D) -N $(notdir $@) cells/$*/$*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
 # CHANNEL

@@ -1,0 +1,289 @@
+"""PRBS7 word stimulus for the serializer bench, and the checks on its waveforms."""
+import argparse
+import sys
+
+import numpy as np
+
+UI = 62.5e-12
+WORD = 8 * UI
+GRAY = {0: (0, 0), 1: (0, 1), 2: (1, 1), 3: (1, 0)}
+LINES = ["d00", "d01", "d10", "d11"]        # named by level 0, 1, 2, 3
+DECODE_LINE = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
+
+
+def prbs7_bits(count):
+    """x^7 + x^6 + 1, all-ones seed."""
+    state = 0x7F
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        bits.append(new)
+        state = ((state << 1) | new) & 0x7F
+    return bits
+
+
+def symbols(count):
+    bits = prbs7_bits(2 * count)
+    levels = []
+    for n in range(count):
+        msb, lsb = bits[2 * n], bits[2 * n + 1]
+        levels.append([k for k, code in GRAY.items() if code == (msb, lsb)][0])
+    return levels
+
+
+# STIMULUS
+
+def write_stimulus(path, words, first_change, edge, vdd):
+    """PWL sources for the kit flip-flops' D pins. QN is inverted, so D carries the inverted bit.
+    Word 0 holds until first_change, so the flip-flops capture it at most once."""
+    levels = symbols(8 * words)
+    with open(path, "w") as deck:
+        for stream, bit in (("msb", 0), ("lsb", 1)):
+            for k in range(8):
+                points = []
+                value = None
+                for w in range(words):
+                    b = GRAY[levels[8 * w + k]][bit]
+                    v = 0.0 if b else vdd
+                    t = first_change + (w - 1) * WORD
+                    if value is None:
+                        points.append((0.0, v))
+                    elif v != value:
+                        points.append((t, value))
+                        points.append((t + edge, v))
+                    value = v
+                text = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
+                deck.write(f"vd_{stream}{k} dsrc_{stream}{k} 0 pwl({text})\n")
+                deck.write(f"rd_{stream}{k} dsrc_{stream}{k} dn_{stream}{k} {{100*rscale}}\n")
+
+
+# WAVEFORM HELPERS
+
+def crossings(t, v, level, direction=0):
+    """Times where v crosses level (direction +1 rising, -1 falling, 0 both)."""
+    above = v > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in idx:
+        rising = above[i + 1]
+        if direction > 0 and not rising or direction < 0 and rising:
+            continue
+        t0, t1, v0, v1 = t[i], t[i + 1], v[i], v[i + 1]
+        out.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return np.array(out)
+
+
+def edge_times(t, v, vdd, t_start):
+    """20-80% times of every full edge after t_start."""
+    low, high = 0.2 * vdd, 0.8 * vdd
+    worst = []
+    for direction in (1, -1):
+        first = crossings(t, v, low if direction > 0 else high, direction)
+        second = crossings(t, v, high if direction > 0 else low, direction)
+        for t1 in first[first > t_start]:
+            later = second[second > t1]
+            if len(later) and later[0] - t1 < UI:
+                worst.append(later[0] - t1)
+    return worst
+
+
+def margins(transitions, edges):
+    """Setup margin: from a transition to the next sampling edge. Hold: from the previous edge."""
+    setup, hold = [], []
+    for t in transitions:
+        after = edges[edges > t]
+        before = edges[edges <= t]
+        if len(after) and len(before):
+            setup.append(after[0] - t)
+            hold.append(t - before[-1])
+    return setup, hold
+
+
+def load(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[0] < 100:
+        raise ValueError(f"{path}: no waveform")
+    return data
+
+
+# CHECKS
+
+def check(args):
+    names = args.columns.split()
+    data = load(args.waves)
+    if data.shape[1] != 2 * len(names):
+        raise ValueError(f"{args.waves}: {data.shape[1]} columns for {len(names)} vectors")
+    t = data[:, 0]
+    wave = {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+    vdd, half = args.vdd, args.vdd / 2
+    t_start, t_stop = args.check_from, t[-1] - UI
+
+    # UI centres from the main decode transitions
+    trans = np.concatenate([crossings(t, wave["main_" + line], half) for line in LINES])
+    trans = trans[trans > t_start]
+    if len(trans) < 20:
+        raise ValueError("main decode outputs do not toggle")
+    angle = 2 * np.pi * (trans % UI) / UI
+    phase = (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) * UI / (2 * np.pi)
+    first = (np.ceil((t_start - phase) / UI) + 0.5) * UI + phase
+    centres = np.arange(first, t_stop, UI)
+
+    def received(prefix):
+        levels = []
+        for tc in centres:
+            high = [k for k, line in enumerate(LINES) if np.interp(tc, t, wave[prefix + line]) > half]
+            levels.append(high[0] if len(high) == 1 else -1)
+        return levels
+
+    main, post = received("main_"), received("post_")
+    sent = symbols(args.sent)
+    index0 = int(round(centres[0] / UI))
+
+    # latency search: main symbol k carries sent symbol index0 + k - latency
+    best = None
+    for latency in range(0, index0 + 1):
+        errors = 0
+        count = 0
+        for k, level in enumerate(main):
+            n = index0 + k - latency
+            if 1 <= n < len(sent):
+                count += 1
+                errors += level != sent[n]
+        if count >= args.min_symbols and (best is None or errors < best[1]):
+            best = (latency, errors, count)
+    if best is None:
+        raise ValueError("fewer symbols than required in the checked span")
+    latency, main_errors, count = best
+    post_errors = 0
+    for k, level in enumerate(post):
+        n = index0 + k - latency
+        if 1 <= n < len(sent):
+            post_errors += level != sent[n - 1]
+
+    # MSB to LSB skew at the decode inputs, on transitions where both switch
+    skew = []
+    for path in ("main", "post"):
+        tm = crossings(t, wave[path + "_msb"], half)
+        tl = crossings(t, wave[path + "_lsb"], half)
+        tm = tm[tm > t_start]
+        for x in tm:
+            near = tl[np.abs(tl - x) < UI / 2]
+            if len(near):
+                skew.append(abs(near[0] - x))
+
+    # glitches on decode lines that stay low across a boundary
+    glitch = 0.0
+    for path, shift in (("main", 0), ("post", 1)):
+        for k in range(len(centres) - 1):
+            n = index0 + k - latency - shift
+            if not (1 <= n and n + 1 < len(sent)):
+                continue
+            for line_index, line in enumerate(LINES):
+                if sent[n] != line_index and sent[n + 1] != line_index:
+                    span = (t >= centres[k]) & (t <= centres[k + 1])
+                    glitch = max(glitch, float(np.max(wave[path + "_" + line][span])))
+
+    # lane transitions against the retiming instants of their consumers
+    consumers = {0: ["rt_lane0", "rt_post1"], 1: ["rt_lane1", "rt_post2"],
+                 2: ["rt_lane2", "rt_post3"], 3: ["rt_lane3", "rt_hold"]}
+    setup, hold = [], []
+    for stream in ("msb", "lsb"):
+        for lane, clocks in consumers.items():
+            tr = crossings(t, wave[f"{stream}_lane{lane}"], half)
+            tr = tr[tr > t_start]
+            for clock in clocks:
+                edges = crossings(t, wave[args.clock_of[clock]], half, +1)
+                s, h = margins(tr, edges)
+                setup += s
+                hold += h
+
+    # word hand-off: mux2 inputs against the falling edge of ck2g
+    word_setup, word_hold = [], []
+    falls = crossings(t, wave["ck2g"], half, -1)
+    for stream in ("msb", "lsb"):
+        for k in (0, 4):
+            tr = crossings(t, wave[f"{stream}_w{k}"], half)
+            tr = tr[tr > t_start]
+            s, h = margins(tr, falls)
+            word_setup += s
+            word_hold += h
+
+    # output edges
+    mux_edges = []
+    decode_edges = []
+    for path in ("main", "post"):
+        for stream in ("msb", "lsb"):
+            mux_edges += edge_times(t, wave[f"{path}_{stream}"], vdd, t_start)
+        for line in LINES:
+            decode_edges += edge_times(t, wave[f"{path}_{line}"], vdd, t_start)
+
+    # quarter-rate phases
+    rises = [crossings(t, wave[c], half, +1) for c in ("c0", "c90", "c180", "c270")]
+    ref = rises[0][rises[0] > t_start]
+    phase_error = 0.0
+    for k in range(1, 4):
+        other = rises[k]
+        for x in ref[:-1]:
+            nxt = other[other > x][0]
+            phase_error = max(phase_error, abs(nxt - x - k * UI))
+    duty = []
+    for c in ("c0", "c90", "c180", "c270"):
+        r = crossings(t, wave[c], half, +1)
+        f = crossings(t, wave[c], half, -1)
+        r = r[r > t_start]
+        for x in r[:-1]:
+            duty.append((f[f > x][0] - x) / (4 * UI))
+
+    # supply power over whole 1 GHz periods
+    span = (t >= args.power_from) & (t <= args.power_from + args.power_span)
+    current = -wave["i_vdda"][span]
+    power = vdd * np.trapezoid(current, t[span]) / args.power_span
+
+    print(f"main_errors = {main_errors}")
+    print(f"post_errors = {post_errors}")
+    print(f"symbols_checked = {count}")
+    print(f"latency_ui = {latency}")
+    print(f"decode_skew_ps = {max(skew) * 1e12:.2f}")
+    print(f"glitch_max_v = {glitch:.3f}")
+    print(f"setup_margin_ps = {min(setup) * 1e12:.1f}")
+    print(f"hold_margin_ps = {min(hold) * 1e12:.1f}")
+    print(f"word_setup_ps = {min(word_setup) * 1e12:.1f}")
+    print(f"word_hold_ps = {min(word_hold) * 1e12:.1f}")
+    print(f"mux4_edge_ps = {max(mux_edges) * 1e12:.1f}")
+    print(f"decode_edge_ps = {max(decode_edges) * 1e12:.1f}")
+    print(f"phase_error_ps = {phase_error * 1e12:.2f}")
+    print(f"duty_min_pct = {min(duty) * 100:.1f}")
+    print(f"duty_max_pct = {max(duty) * 100:.1f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    return 0 if main_errors == 0 and post_errors == 0 else 1
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    sub = parser.add_subparsers(dest="command", required=True)
+    stim = sub.add_parser("stim")
+    stim.add_argument("--out", required=True)
+    stim.add_argument("--words", type=int, required=True)
+    stim.add_argument("--first-change", type=float, required=True)
+    stim.add_argument("--edge", type=float, default=15e-12)
+    stim.add_argument("--vdd", type=float, required=True)
+    chk = sub.add_parser("check")
+    chk.add_argument("--waves", required=True)
+    chk.add_argument("--columns", required=True)
+    chk.add_argument("--vdd", type=float, required=True)
+    chk.add_argument("--sent", type=int, required=True)
+    chk.add_argument("--check-from", type=float, required=True)
+    chk.add_argument("--min-symbols", type=int, default=48)
+    chk.add_argument("--power-from", type=float, required=True)
+    chk.add_argument("--power-span", type=float, required=True)
+    chk.add_argument("--clock", action="append", default=[], help="consumer=net")
+    args = parser.parse_args()
+    if args.command == "stim":
+        write_stimulus(args.out, args.words, args.first_change, args.edge, args.vdd)
+        return 0
+    args.clock_of = dict(item.split("=") for item in args.clock)
+    return check(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
