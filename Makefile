@@ -34,12 +34,12 @@ test: deps all
 
 # LANE AT TYPICAL
 lane: deps all
-	LANE_PLOT=$(CURDIR)/doc/plots/eye_tt.png signoff sim $(CONFIG) lane --corner tt_25c
+	LANE_PLOT=$(CURDIR)/doc/plots/eye_tt.png signoff sim $(CONFIG) lane --corner tt_25c --at wirescale=1.0
 
 # DIVIDER START STATE (the second state, 32 symbols)
 lane-startup: deps all
 	LANE_DIVIDER_STATE=1 LANE_SYMBOLS=32 LANE_PLOT=$(CURDIR)/build/eye_startup.png \
-	    signoff sim $(CONFIG) lane --corner tt_25c
+	    signoff sim $(CONFIG) lane --corner tt_25c --at wirescale=1.0
 
 # LINEAR CHANNEL STUDY
 study: deps all

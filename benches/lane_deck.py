@@ -17,7 +17,8 @@ CHAIN_DELAY = 40e-12           # divider and buffer chain, for centring the word
 SETTLE_WORDS = 1
 PREROLL = 16                   # symbols that only settle the channel and the FFE
 CHECKED = 127
-MAX_LATENCY = 1.8e-9
+MAX_LATENCY = 1.6e-9
+MAX_STEP = 2e-12               # against 1 ps: 1.4 mV rms at the far pad, half the CPU time
 
 CODE_PORTS = {
     "zc_o": ("zo", 4), "zc_m": ("zm", 4),
@@ -129,7 +130,7 @@ def build(args):
     if args.divider_ic:
         lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in args.divider_ic))
     lines += [
-        f".tran 0.5p {stop * 1e12:.1f}p 0 1p",
+        f".tran 0.5p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p",
         ".control",
         "run",
         "let vfar = v(outp) - v(outn)",

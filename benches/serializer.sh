@@ -15,8 +15,9 @@ case $start in
 esac
 
 # STIMULUS
-# The kit flip-flops see ck2g about 190 ps after a ck0 rising edge, whichever edge the divider
-# starts on, so the words change 125 ps after that (first change at 315 ps) to suit both states.
+# The kit flip-flops are clocked at about 190 ps plus 250 ps times an odd or even number, as the
+# divider's start state decides, so the words change 125 ps after that (at 315 ps plus 500 ps
+# steps) to suit both states.
 words=12
 stop=5.4e-9
 python3 "$root/benches/serializer_stim.py" stim --out words.sp --words $words \
