@@ -39,7 +39,7 @@ lane: deps all
 # DIVIDER START STATE (the second state, 32 symbols)
 lane-startup: deps all
 	LANE_DIVIDER_STATE=1 LANE_SYMBOLS=32 LANE_PLOT=$(CURDIR)/build/eye_startup.png \
-	    signoff sim $(CONFIG) lane --corner tt_25c --at wirescale=1.0
+	    signoff sim $(CONFIG) lane --corner tt_25c --at wirescale=1.0 --out build/signoff/lane_startup
 
 # LINEAR CHANNEL STUDY
 study: deps all

@@ -7,7 +7,7 @@ xmux2 VDD VSS w2 w6 ck2g ck2gb lane2 mux2
 xmux3 VDD VSS w3 w7 ck2g ck2gb lane3 mux2
 
 * QUARTER-RATE 4:1 MUXES
-* The lanes change 44 to 50 ps after c0 rises (tt), and the mux4 flops retime about 12 ps after
+* The lanes change 44 to 50 ps after c0 rises (tt), and the mux4 flops retime about 20 ps after
 * their phase. With port ck0 on c270, lane 3 is retimed after c0 and lane 0 after c90, which puts
 * the lane transitions between the two.
 xmain VDD VSS lane0 lane1 lane2 lane3 c270 c0 c90 c180 main mux4
