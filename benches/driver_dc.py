@@ -6,6 +6,7 @@ import sys
 LEVEL_INPUTS = ["00", "01", "10", "11"]
 STEP_V = 0.005
 LOAD_OHM = 50.0
+CODE_BITS = {"zc_o": 4, "zc_m": 4, "bp_o": 6, "bn_o": 6, "bp_m": 6, "bn_m": 6, "c10": 5, "c01": 5, "ffe": 3}
 
 
 def read_codes(path):
@@ -14,11 +15,15 @@ def read_codes(path):
         line = line.split("#")[0].strip()
         if not line:
             continue
-        name, value = [part.strip() for part in line.split("=")]
+        name, _, value = [part.strip() for part in line.partition("=")]
+        if name not in CODE_BITS or name in codes or not value.isdigit():
+            raise SystemExit("codes file: cannot read %r" % line)
         codes[name] = int(value)
-    for name in ["zc_o", "zc_m", "bp_o", "bn_o", "bp_m", "bn_m", "c10", "c01", "ffe"]:
+    for name, width in CODE_BITS.items():
         if name not in codes:
             raise SystemExit("codes file has no %s" % name)
+        if codes[name] >= 1 << width:
+            raise SystemExit("codes file: %s = %d does not fit %d bits" % (name, codes[name], width))
     return codes
 
 
@@ -136,7 +141,11 @@ def deck_edge(args):
 def read_raw(path):
     """Every vector of an ASCII raw file, one value a sweep point."""
     with open(path) as f:
-        lines = f.read().splitlines()
+        text = f.read()
+    # A file cut inside its last number can still parse, so the final newline is required.
+    if not text.endswith("\n"):
+        raise SystemExit("raw file %s is truncated" % path)
+    lines = text.splitlines()
     count = int([l for l in lines if l.startswith("No. Variables:")][0].split(":")[1])
     points = int([l for l in lines if l.startswith("No. Points:")][0].split(":")[1])
     i = lines.index("Variables:") + 1
@@ -145,6 +154,8 @@ def read_raw(path):
     values = [float(x.split(",")[0]) for x in data]
     if len(values) != points * (count + 1):
         raise SystemExit("raw file %s is short" % path)
+    if not all(math.isfinite(value) for value in values):
+        raise SystemExit("raw file %s holds a value that is not finite" % path)
     table = {}
     for k, name in enumerate(names):
         table[name] = [values[p * (count + 1) + 1 + k] for p in range(points)]
@@ -177,13 +188,15 @@ def fet_drop(raw, vdd, point):
     if not legs:
         raise SystemExit("no driver legs in the raw file")
     drv = node(raw, "xdrv.drv", point)
-    worst = 0.0
+    drops = []
     for leg in legs.values():
         if leg["pd"] - drv > 0.005:
-            worst = max(worst, vdd - leg["pm"], leg["pm"] - leg["pd"])
+            drops += [vdd - leg["pm"], leg["pm"] - leg["pd"]]
         if drv - leg["nd"] > 0.005:
-            worst = max(worst, leg["nd"] - leg["nm"], leg["nm"])
-    return worst
+            drops += [leg["nd"] - leg["nm"], leg["nm"]]
+    if not drops:
+        raise SystemExit("no driver leg conducts at point %d" % point)
+    return max(drops)
 
 
 def measure(args):
@@ -214,11 +227,11 @@ def measure(args):
         drops.append(fet_drop(raw, vdd, p))
     eye = upper[16] - lower[16]
     swing = levels[3] - levels[0]
-    best = (-1.0, 0, 0)
-    for hi in range(32):
-        for lo in range(32):
-            spacing = min(lower[lo] - levels[0], upper[hi] - lower[lo], levels[3] - upper[hi])
-            best = max(best, (300.0 * spacing / swing, hi, lo))
+    if swing <= 0 or eye <= 0:
+        raise SystemExit("levels out of order: swing %g V, middle eye %g V" % (swing, eye))
+    spacings = {(hi, lo): min(lower[lo] - levels[0], upper[hi] - lower[lo], levels[3] - upper[hi])
+                for hi in range(32) for lo in range(32)}
+    best = max((300.0 * spacing / swing, hi, lo) for (hi, lo), spacing in spacings.items())
     figures = [
         ("impedance_min_ohm", min(impedances)),
         ("impedance_max_ohm", max(impedances)),

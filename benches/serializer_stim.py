@@ -103,6 +103,10 @@ def load(path):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[0] < 100:
         raise ValueError(f"{path}: no waveform")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: values that are not finite")
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise ValueError(f"{path}: time does not increase")
     return data
 
 
@@ -193,6 +197,8 @@ def check(args):
             tr = tr[tr > t_start]
             for clock in clocks:
                 edges = crossings(t, wave[args.clock_of[clock]], half, +1)
+                if np.sum(edges > t_start) < 2:
+                    raise ValueError(f"{args.clock_of[clock]} does not toggle")
                 s, h = margins(tr, edges)
                 setup += s
                 hold += h
@@ -200,6 +206,8 @@ def check(args):
     # word hand-off: mux2 inputs against the falling edge of ck2g
     word_setup, word_hold = [], []
     falls = crossings(t, wave["ck2g"], half, -1)
+    if np.sum(falls > t_start) < 2:
+        raise ValueError("ck2g does not toggle")
     for stream in ("msb", "lsb"):
         for k in (0, 4):
             tr = crossings(t, wave[f"{stream}_w{k}"], half)
@@ -220,6 +228,8 @@ def check(args):
     # quarter-rate phases
     rises = [crossings(t, wave[c], half, +1) for c in ("c0", "c90", "c180", "c270")]
     ref = rises[0][rises[0] > t_start]
+    if len(ref) < 2:
+        raise ValueError("c0 does not toggle")
     phase_error = 0.0
     for k in range(1, 4):
         other = rises[k]
@@ -235,6 +245,8 @@ def check(args):
             duty.append((f[f > x][0] - x) / (4 * UI))
 
     # supply power over whole 1 GHz periods
+    if args.power_from < t[0] or args.power_from + args.power_span > t[-1]:
+        raise ValueError("power window runs past the waves")
     span = (t >= args.power_from) & (t <= args.power_from + args.power_span)
     current = -wave["i_vdda"][span]
     power = vdd * np.trapezoid(current, t[span]) / args.power_span

@@ -93,6 +93,20 @@ Until impedance calibration is built, the lane runs the codes of
 ``lane/codes.txt``, which a DC search at tt chose (zc_o = 9, zc_m = 9,
 bp_o = 20, bn_o = 56, bp_m = 48, bn_m = 16, c10 = c01 = 16, ffe = 6).
 
+Simulation conditions
+---------------------
+
+Every figure below comes from ngspice on the schematics (no layout exists), with
+the ASAP7 BSIM-CMG models at the corner that the run names. Every net inside a
+leaf cell carries a 0.15 fF wire capacitor, and the longer nets of the slice,
+the clocking and the driver sides carry an estimate from their planned length.
+The kit's model card has no junction section, so drain and source areas change
+nothing, and the wire loads stand for the junctions too. The lane bench feeds the
+four clock phases through 100 ohm with 12 ps (20-80%) edges and the Gray words
+through kit flip-flops clocked by ck2g behind three kit buffers. Its far end is
+the project's channel model and the modulator's 150 fF pads and 100 ohm
+termination. The transient runs at a 2 ps maximum step.
+
 Measured figures
 ----------------
 

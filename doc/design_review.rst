@@ -26,8 +26,9 @@ description below.
      - blocks eye_width
      - Budget from the PAM4 pulse response. Driver edges of 10 ps or less at
        ss. A two-tap FFE with a 15% post-cursor by default.
-     - Linear channel study (``make study``, see the linear study note);
-       lane eye width at ss (row eye_width).
+     - Linear channel study (``make study``): on the project's channel the
+       worst eye is 0.54 UI behind a 10 ps edge without the tap and 0.67 UI
+       with 15%. Lane eye width at ss (row eye_width).
    * - DR2
      - A middle-set leg that is one FET drops up to 0.43 V, saturates, and the
        pad sees far more than 50 ohm at the middle levels. One bias pair
@@ -38,7 +39,8 @@ description below.
        unit counts absorb resistor spread and corner, the bias DAC only trims.
        Impedance is measured as dV/dI at the pad.
      - Driver bench (``driver``): dV/dI at all four levels and every trim code,
-       and the largest FET drop.
+       and the largest FET drop. At tt with the searched codes, 49.9 to
+       50.1 ohm and 74 mV at most.
    * - DR3
      - One 15 mV threshold draw per instance makes a single-instance replica
        and the comparator's input pair err by several percent of 50 ohm per
@@ -73,7 +75,7 @@ description below.
      - The dividers free-run with no reset. Their start state only shifts the
        latency, and the 16:8 stage works at either ck1g phase.
      - Lane run of 32 symbols from the other divider state, bits compared
-       (``make lane-startup``).
+       (``make lane-startup``): no error in 64 bits, latency 250 ps shorter.
    * - DR7
      - The plan's modulator has a 1.2 V Vpi, but the outer swing delivered at
        the far pad with the default tap is less than half of that, so the

@@ -1,0 +1,413 @@
+import math
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "driver"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import driver_dc  # noqa: E402
+
+VDD = 0.7
+MIDDLE = VDD / 2
+CODES = """# typical
+zc_o = 9
+zc_m = 9
+bp_o = 20
+bn_o = 56
+bp_m = 48
+bn_m = 16
+c10 = 16
+c01 = 16
+ffe = 6
+"""
+DROPS = {"bias_p": 0.04, "switch_p": 0.04, "bias_n": 0.04, "switch_n": 0.04}
+
+
+def assert_fails(call, *args):
+    with pytest.raises(BaseException) as failure:
+        call(*args)
+    if failure.type is SystemExit:
+        assert failure.value.code not in (None, 0)
+
+
+# SYNTHETIC BENCH
+
+def level_model(bottom=0.20, top=0.50, upper_nominal=0.42, lower_nominal=0.288):
+    """Pad level at the middle far-end voltage; c10 moves level 2 up 2 mV a code, c01 level 1 down 1 mV."""
+    def level(index, upper, lower):
+        return [bottom, lower_nominal - 0.001 * (lower - 16), upper_nominal + 0.002 * (upper - 16), top][index]
+    return level
+
+
+def raw_text(vectors):
+    names = list(vectors)
+    lines = ["Title: * driver DC bench", "Plotname: Operating Point", "Flags: real",
+             "No. Variables: %d" % len(names), "No. Points: 1", "Variables:"]
+    lines += ["\t%d\t%s\tvoltage" % (k, name) for k, name in enumerate(names)]
+    lines.append("Values:")
+    lines += ["%s\t%.17e" % (" 0" if k == 0 else "", vectors[name]) for k, name in enumerate(names)]
+    return "\n".join(lines) + "\n\n"
+
+
+def operating_point(level, impedance, sign, drops):
+    term = MIDDLE + sign * driver_dc.STEP_V
+    source = MIDDLE + (level - MIDDLE) * (impedance + driver_dc.LOAD_OHM) / driver_dc.LOAD_OHM
+    pad = term + driver_dc.LOAD_OHM * (source - term) / (impedance + driver_dc.LOAD_OHM)
+    up_middle = VDD - drops["bias_p"]
+    down_middle = drops["bias_n"]
+    # off halves float, so they look like large drops
+    return {
+        "v(pad)": pad, "v(term)": term, "v(xdrv.drv)": pad,
+        "v(xdrv.xouter.x0.pm)": up_middle, "v(xdrv.xouter.x0.pd)": up_middle - drops["switch_p"],
+        "v(xdrv.xouter.x0.nd)": pad, "v(xdrv.xouter.x0.nm)": 0.3,
+        "v(xdrv.xmiddle.pmh0)": 0.1, "v(xdrv.xmiddle.pdh0)": pad,
+        "v(xdrv.xmiddle.ndh0)": down_middle + drops["switch_n"], "v(xdrv.xmiddle.nmh0)": down_middle,
+    }
+
+
+def write_bench(folder, level=None, impedance=None, drops=None, codes=CODES):
+    level = level or level_model()
+    impedance = impedance or (lambda index, upper, lower: 50.0)
+    drops = drops or {}
+    (folder / "codes.txt").write_text(codes)
+    for number, (index, upper, lower, sign) in enumerate(driver_dc.cases(driver_dc.read_codes(folder / "codes.txt"))):
+        point = operating_point(level(index, upper, lower), impedance(index, upper, lower), sign,
+                                dict(DROPS, **drops.get(number, {})))
+        (folder / ("case%03d.raw" % number)).write_text(raw_text(point))
+    return folder
+
+
+def measure(folder, monkeypatch, capsys):
+    monkeypatch.chdir(folder)
+    driver_dc.measure([str(VDD), "codes.txt"])
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def close(value, expected):
+    return math.isclose(value, expected, rel_tol=2e-5, abs_tol=1e-9)
+
+
+# CODES FILE
+
+def test_codes_read(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text(CODES.replace("c01 = 16", "c01 = 7  # trained"))
+    codes = driver_dc.read_codes(path)
+    assert codes["c01"] == 7 and codes["bn_o"] == 56 and codes["ffe"] == 6
+
+
+@pytest.mark.parametrize("text", [
+    CODES.replace("zc_m = 9\n", ""),
+    CODES.replace("c10 = 16", "c10 = sixteen"),
+    CODES.replace("c10 = 16", "c10 16"),
+    CODES.replace("c10 = 16", "c10 = 32"),
+    CODES.replace("c10 = 16", "c10 = -1"),
+    CODES.replace("ffe = 6", "ffe = 8"),
+    CODES.replace("bp_o = 20", "bp_o = 64"),
+    CODES.replace("zc_o = 9", "zc_o = 16"),
+    CODES.replace("c10 = 16", "c10 = 16 = 17"),
+    CODES.replace("c10 = 16", "c10 = "),
+    CODES + "c10 = 17\n",
+    CODES + "gain = 3\n",
+    "",
+])
+def test_codes_garbled(tmp_path, text):
+    path = tmp_path / "codes.txt"
+    path.write_text(text)
+    assert_fails(driver_dc.read_codes, path)
+
+
+def test_codes_missing_file(tmp_path):
+    assert_fails(driver_dc.read_codes, tmp_path / "codes.txt")
+
+
+# CASE TABLE
+
+def test_cases_order(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text(CODES.replace("c10 = 16", "c10 = 20").replace("c01 = 16", "c01 = 12"))
+    table = driver_dc.cases(driver_dc.read_codes(path))
+    assert len(table) == 136
+    assert table[:8] == [(index, 20, 12, sign) for index in range(4) for sign in (-1, 1)]
+    assert table[8 + 2 * 5] == (2, 5, 12, -1) and table[9 + 2 * 5] == (2, 5, 12, 1)
+    assert table[72 + 2 * 5] == (1, 20, 5, -1) and table[73 + 2 * 5] == (1, 20, 5, 1)
+    assert table[71] == (2, 31, 12, 1) and table[135] == (1, 20, 31, 1)
+
+
+# RAW FILES
+
+def test_raw_from_ngspice():
+    table, points = driver_dc.read_raw(CASES / "ohm50_low.raw")
+    assert points == 1
+    assert set(table) == {"v(source)", "v(pad)", "v(term)", "i(vsource)", "i(vterm)"}
+    assert close(table["v(pad)"][0], 0.4725) and close(table["v(term)"][0], 0.345)
+
+
+def test_raw_every_truncation_fails(tmp_path):
+    text = (CASES / "ohm50_low.raw").read_text()
+    path = tmp_path / "case.raw"
+    # only the closing blank line may go
+    for length in range(len(text) - 1):
+        path.write_text(text[:length])
+        assert_fails(driver_dc.read_raw, path)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", "NaN"])
+def test_raw_not_finite(tmp_path, value):
+    text = (CASES / "ohm50_low.raw").read_text().replace("4.725000000000001e-01", value)
+    path = tmp_path / "case.raw"
+    path.write_text(text)
+    assert_fails(driver_dc.read_raw, path)
+
+
+def test_raw_missing(tmp_path):
+    assert_fails(driver_dc.read_raw, tmp_path / "case000.raw")
+
+
+# NODES AND PAIRS
+
+def test_node_names():
+    raw = {"v(pad)": [0.4, 0.5], "term": [0.3, 0.35]}
+    assert driver_dc.node(raw, "pad", 1) == 0.5 and driver_dc.node(raw, "term", 0) == 0.3
+    assert_fails(driver_dc.node, raw, "drv", 0)
+
+
+def ngspice_pair(first, second):
+    raw = {}
+    for name in (first, second):
+        table, _ = driver_dc.read_raw(CASES / name)
+        for key, values in table.items():
+            raw.setdefault(key, []).extend(values)
+    return driver_dc.pair(raw, 0)
+
+
+@pytest.mark.parametrize("first, second, impedance, level", [
+    ("ohm50_low.raw", "ohm50_high.raw", 50.0, 0.475),
+    ("ohm50_high.raw", "ohm50_low.raw", 50.0, 0.475),
+    ("ohm100_low.raw", "ohm100_high.raw", 100.0, 0.35 + 0.125 / 1.5),
+    ("ohm100_high.raw", "ohm100_low.raw", 100.0, 0.35 + 0.125 / 1.5),
+])
+def test_pair_ngspice(first, second, impedance, level):
+    v, z = ngspice_pair(first, second)
+    assert close(z, impedance) and close(v, level)
+
+
+def test_pair_keeps_sign():
+    # a pad that falls while the far end rises is a negative dV/dI, never folded to positive
+    raw = {"pad": [0.45, 0.44], "term": [0.345, 0.355]}
+    v, z = driver_dc.pair(raw, 0)
+    assert close(z, -25.0) and close(v, 0.445)
+
+
+def test_pair_without_step():
+    raw = {"pad": [0.45, 0.45], "term": [0.35, 0.35]}
+    assert_fails(driver_dc.pair, raw, 0)
+
+
+# FET DROP
+
+def leg(prefix, pm, pd, nd, nm):
+    return {"v(%spm%s)" % prefix: [pm], "v(%spd%s)" % prefix: [pd],
+            "v(%snd%s)" % prefix: [nd], "v(%snm%s)" % prefix: [nm]}
+
+
+def up_leg(prefix, bias, switch, drv=0.4):
+    return leg(prefix, VDD - bias, VDD - bias - switch, drv, 0.3)
+
+
+def down_leg(prefix, bias, switch, drv=0.4):
+    return leg(prefix, 0.1, drv, bias + switch, bias)
+
+
+@pytest.mark.parametrize("drops, worst", [
+    ((0.07, 0.03, 0.02, 0.01), 0.07),
+    ((0.03, 0.07, 0.02, 0.01), 0.07),
+    ((0.01, 0.02, 0.07, 0.03), 0.07),
+    ((0.01, 0.02, 0.03, 0.07), 0.07),
+])
+@pytest.mark.parametrize("up_first", [True, False])
+def test_fet_drop_worst(drops, worst, up_first):
+    bias_p, switch_p, bias_n, switch_n = drops
+    legs = [up_leg(("xdrv.xouter.", ""), bias_p, switch_p), down_leg(("xdrv.xmiddle.", "l3"), bias_n, switch_n)]
+    raw = {"v(xdrv.drv)": [0.4]}
+    for part in legs if up_first else legs[::-1]:
+        raw.update(part)
+    assert close(driver_dc.fet_drop(raw, VDD, 0), worst)
+
+
+def test_fet_drop_skips_off_legs():
+    raw = {"xdrv.drv": [0.4]}
+    raw.update(up_leg(("xdrv.xouter.x0.", ""), 0.02, 0.03))
+    # 4 mV across the ballast is below the conduction threshold
+    raw.update(leg(("xdrv.xmiddle.", "h1"), 0.2, 0.404, 0.396, 0.3))
+    assert close(driver_dc.fet_drop(raw, VDD, 0), 0.03)
+
+
+def test_fet_drop_no_legs():
+    assert_fails(driver_dc.fet_drop, {"v(xdrv.drv)": [0.4], "v(pad)": [0.4]}, VDD, 0)
+
+
+def test_fet_drop_nothing_conducts():
+    raw = {"v(xdrv.drv)": [0.4]}
+    raw.update(leg(("xdrv.xouter.", ""), 0.5, 0.4, 0.4, 0.2))
+    assert_fails(driver_dc.fet_drop, raw, VDD, 0)
+
+
+# MEASURE
+
+def test_measure_figures(tmp_path, monkeypatch, capsys):
+    figures = measure(write_bench(tmp_path), monkeypatch, capsys)
+    expected = {
+        "impedance_min_ohm": 50.0, "impedance_max_ohm": 50.0, "fet_drop_max_v": 0.04,
+        "level0_v": 0.20, "level1_v": 0.288, "level2_v": 0.42, "level3_v": 0.50,
+        "impedance_level0_ohm": 50.0, "impedance_level3_ohm": 50.0,
+        "middle_eye_v": 0.132,
+        "trim_up_pct": 100 * 0.045 / 0.132,
+        "trim_down_pct": 100 * 0.048 / 0.132,
+        "trim_step_pct": 100 * 0.0015 / 0.132,
+        "rlm_linear_pct": 100.0, "code_linear_hi": 6, "code_linear_lo": 4,
+    }
+    for name, value in expected.items():
+        assert close(figures[name], value), name
+
+
+def test_measure_levels_follow_codes(tmp_path, monkeypatch, capsys):
+    codes = CODES.replace("c10 = 16", "c10 = 20").replace("c01 = 16", "c01 = 12")
+    figures = measure(write_bench(tmp_path, codes=codes), monkeypatch, capsys)
+    assert close(figures["level1_v"], 0.292) and close(figures["level2_v"], 0.428)
+    assert close(figures["middle_eye_v"], 0.132)
+
+
+@pytest.mark.parametrize("impedance", [50.0, 100.0])
+def test_measure_impedance(tmp_path, monkeypatch, capsys, impedance):
+    figures = measure(write_bench(tmp_path, impedance=lambda *case: impedance), monkeypatch, capsys)
+    assert close(figures["impedance_min_ohm"], impedance) and close(figures["impedance_max_ohm"], impedance)
+    assert close(figures["level0_v"], 0.20) and close(figures["level3_v"], 0.50)
+
+
+@pytest.mark.parametrize("table, low, high", [
+    ({(0, 16, 16): 46.0, (3, 16, 16): 54.0}, 46.0, 54.0),
+    ({(0, 16, 16): 54.0, (3, 16, 16): 46.0}, 46.0, 54.0),
+    ({(2, 31, 16): 44.0, (1, 16, 0): 57.0}, 44.0, 57.0),
+    ({(2, 31, 16): 57.0, (1, 16, 0): 44.0}, 44.0, 57.0),
+])
+def test_measure_impedance_extremes(tmp_path, monkeypatch, capsys, table, low, high):
+    bench = write_bench(tmp_path, impedance=lambda *case: table.get(case, 50.0))
+    figures = measure(bench, monkeypatch, capsys)
+    assert close(figures["impedance_min_ohm"], low) and close(figures["impedance_max_ohm"], high)
+    for index in range(4):
+        assert close(figures["impedance_level%d_ohm" % index], table.get((index, 16, 16), 50.0))
+
+
+@pytest.mark.parametrize("first, last", [(0.09, 0.07), (0.07, 0.09)])
+def test_measure_fet_drop_worst(tmp_path, monkeypatch, capsys, first, last):
+    drops = {0: {"switch_p": first}, 135: {"bias_n": last}}
+    figures = measure(write_bench(tmp_path, drops=drops), monkeypatch, capsys)
+    assert close(figures["fet_drop_max_v"], 0.09)
+
+
+@pytest.mark.parametrize("bottom, top, rlm, hi, lo", [
+    (0.26, 0.50, 300 * 0.044 / 0.24, None, 0),
+    (0.20, 0.44, 300 * 0.052 / 0.24, 0, None),
+    (0.00, 0.70, 300 * 0.177 / 0.70, 31, 31),
+])
+def test_measure_rlm_smallest_spacing(tmp_path, monkeypatch, capsys, bottom, top, rlm, hi, lo):
+    bench = write_bench(tmp_path, level=level_model(bottom=bottom, top=top))
+    figures = measure(bench, monkeypatch, capsys)
+    assert close(figures["rlm_linear_pct"], rlm)
+    # a code that leaves the smallest spacing alone ties, and then either choice is right
+    assert hi is None or figures["code_linear_hi"] == hi
+    assert lo is None or figures["code_linear_lo"] == lo
+
+
+def test_measure_trim_direction(tmp_path, monkeypatch, capsys):
+    # codes above 16 pulling the middle levels inward must read as negative range
+    def level(index, upper, lower):
+        return [0.20, 0.288 + 0.001 * (lower - 16), 0.42 - 0.002 * (upper - 16), 0.50][index]
+    figures = measure(write_bench(tmp_path, level=level), monkeypatch, capsys)
+    assert close(figures["trim_up_pct"], -100 * 0.045 / 0.132)
+    assert close(figures["trim_down_pct"], -100 * 0.048 / 0.132)
+
+
+@pytest.mark.parametrize("level", [
+    lambda index, upper, lower: VDD - level_model()(index, upper, lower),
+    level_model(upper_nominal=0.30, lower_nominal=0.40),
+])
+def test_measure_levels_out_of_order(tmp_path, monkeypatch, capsys, level):
+    bench = write_bench(tmp_path, level=level)
+    assert_fails(measure, bench, monkeypatch, capsys)
+
+
+def test_measure_missing_case(tmp_path, monkeypatch, capsys):
+    bench = write_bench(tmp_path)
+    (bench / "case077.raw").unlink()
+    assert_fails(measure, bench, monkeypatch, capsys)
+
+
+def test_measure_missing_codes(tmp_path, monkeypatch, capsys):
+    bench = write_bench(tmp_path)
+    (bench / "codes.txt").unlink()
+    assert_fails(measure, bench, monkeypatch, capsys)
+
+
+def test_measure_garbled_codes(tmp_path, monkeypatch, capsys):
+    bench = write_bench(tmp_path)
+    (bench / "codes.txt").write_text(CODES.replace("c01 = 16", "c01 = 40"))
+    assert_fails(measure, bench, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("number, old, new", [
+    (30, "No. Points: 1", "No. Points: 0"),
+    (30, "No. Points: 1", "No. Points: 2"),
+    (30, "\tv(term)\t", "\tv(farend)\t"),
+    (30, "\tv(xdrv.drv)\t", "\tv(xdrv.driver)\t"),
+])
+def test_measure_missing_point(tmp_path, monkeypatch, capsys, number, old, new):
+    bench = write_bench(tmp_path)
+    path = bench / ("case%03d.raw" % number)
+    path.write_text(path.read_text().replace(old, new))
+    assert_fails(measure, bench, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("number, vector", [(30, "v(pad)"), (100, "v(term)"), (134, "v(xdrv.xmiddle.nmh0)"),
+                                            (40, "v(xdrv.xouter.x0.pm)")])
+def test_measure_nan(tmp_path, monkeypatch, capsys, number, vector):
+    bench = write_bench(tmp_path)
+    path = bench / ("case%03d.raw" % number)
+    lines = path.read_text().splitlines()
+    row = [k for k, line in enumerate(lines) if line.split("\t")[-2:-1] == [vector]][0]
+    values = lines.index("Values:") + 1
+    column = int(lines[row].split("\t")[1])
+    lines[values + column] = lines[values + column].rsplit("\t", 1)[0] + "\tnan"
+    path.write_text("\n".join(lines) + "\n\n")
+    assert_fails(measure, bench, monkeypatch, capsys)
+
+
+def test_measure_truncated_number(tmp_path, monkeypatch, capsys):
+    # cut inside the exponent of the last value, which still parses as a float
+    bench = write_bench(tmp_path)
+    path = bench / "case050.raw"
+    text = path.read_text().rstrip("\n")
+    path.write_text(text[:text.rindex("e")])
+    assert_fails(measure, bench, monkeypatch, capsys)
+
+
+# COMMAND LINE
+
+def test_command_line(tmp_path):
+    bench = write_bench(tmp_path)
+    command = [sys.executable, str(ROOT / "benches" / "driver_dc.py"), "measure", str(VDD), "codes.txt"]
+    result = subprocess.run(command, cwd=bench, capture_output=True, text=True)
+    assert result.returncode == 0 and "impedance_min_ohm = 50\n" in result.stdout
+
+    (bench / "case135.raw").write_text("")
+    result = subprocess.run(command, cwd=bench, capture_output=True, text=True)
+    assert result.returncode != 0 and "rlm_linear_pct" not in result.stdout
