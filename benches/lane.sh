@@ -6,12 +6,13 @@ root=$PWD
 cd "$SIGNOFF_DIR"
 
 state=${LANE_DIVIDER_STATE:-0}
-ic=$(awk -v s="$state" '$1 == s { print $2 }' "$root/lane/divider_states.txt")
+parity=$(awk -v s="$state" '$1 == s { print $2 }' "$root/lane/divider_states.txt")
+ic=$(awk -v s="$state" '$1 == s { print $3 }' "$root/lane/divider_states.txt")
 [ -n "$ic" ] || { echo "no divider start state $state in lane/divider_states.txt" >&2; exit 1; }
 
 python3 "$root/benches/lane_deck.py" --root "$root" --header "$SIGNOFF_HEADER" \
     --netlist "$SIGNOFF_NETLIST" --codes "$root/lane/codes.txt" \
-    --symbols "${LANE_SYMBOLS:-127}" --divider-ic "$ic"
+    --symbols "${LANE_SYMBOLS:-127}" --divider-ic "$ic" --ck2g-parity "$parity"
 
 # ngspice can abort a run and still exit 0 and echo the last line, so the log is
 # read for the abort too

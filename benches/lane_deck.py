@@ -13,7 +13,7 @@ WORD = 8 * UI
 CLOCK_START = 100e-12          # first rising edge of ck0
 CLOCK_EDGE = 20e-12            # 0-100 % of the bench clock edges
 DATA_EDGE = 15e-12
-CHAIN_DELAY = 40e-12           # divider and buffer chain, for centring the word changes
+CHAIN_DELAY = 140e-12          # ck0 to the flip-flops' clock: about 120 ps at tt, 180 ps at ss
 SETTLE_WORDS = 1
 PREROLL = 16                   # symbols that only settle the channel and the FFE
 CHECKED = 127
@@ -71,9 +71,10 @@ def build(args):
     total = PREROLL + args.symbols
     words = -(-total // 8)
     levels = symbols_from_bits(prbs7(2 * 8 * words))
-    # The word window is centred between the two rising edges of ck2g that either
-    # divider state can give, so the flip-flops take each word exactly once.
-    first = CLOCK_START + (SETTLE_WORDS + 0.25) * WORD + CHAIN_DELAY
+    # Each word changes half a word period before the flip-flops take it. ck2g rises on
+    # every other rising edge of ck0, and the dividers' start state says which, as it
+    # would for the logic, which runs on ck2g.
+    first = CLOCK_START + (args.ck2g_parity + 1) * WORD / 2 + SETTLE_WORDS * WORD + CHAIN_DELAY
     stop = first + (total + 1) * UI + MAX_LATENCY
 
     lines = [
@@ -153,6 +154,8 @@ def main():
     parser.add_argument("--codes", type=read_codes, required=True)
     parser.add_argument("--symbols", type=int, default=CHECKED)
     parser.add_argument("--divider-ic", default="", help="node=value,... for the dividers' start state")
+    parser.add_argument("--ck2g-parity", type=int, choices=(0, 1), default=0,
+                        help="1 when ck2g first rises on the second rising edge of ck0")
     parser.add_argument("--deck", default="lane.sp")
     parser.add_argument("--sent", default="sent.txt")
     parser.add_argument("--timing", default="timing.txt")

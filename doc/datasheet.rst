@@ -110,7 +110,99 @@ termination. The transient runs at a 2 ps maximum step.
 Measured figures
 ----------------
 
-DATASHEET_RESULTS
+All figures are from the schematics. The lane figures come from
+``signoff sim signoff/kahlevel.toml lane`` at the corner named (127 PRBS7
+symbols, 254 bits, checked at the far pad), the impedance figures from the
+``driver`` bench and the serializer figures from the ``serializer`` bench of the
+same configuration. 254 bits prove no low error rate; they show that the lane
+carries the pattern.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_25c
+     - ss_100c
+     - ff_0c
+     - limit
+   * - bit errors at the far pad
+     - 0 of 254
+     - 35 of 254
+     - 0 of 254
+     - 0
+   * - worst eye width
+     - 0.650 UI
+     - closed
+     - 0.670 UI
+     - 0.45 UI at ss
+   * - outer swing at the far pad
+     - 0.471 Vppd
+     - 0.292 Vppd
+     - 0.534 Vppd
+     - 0.36 Vppd at ss
+   * - eye heights, lower, middle, upper
+     - 129, 150, 129 mV
+     -
+     - 154, 176, 153 mV
+     -
+   * - electrical RLM at codes 16/16
+     - 95.5%
+     -
+     - 95.7%
+     -
+   * - energy of the slice with its clock buffers
+     - 0.267 pJ/bit
+     - 0.199 pJ/bit
+     - 0.347 pJ/bit
+     - 0.6 pJ/bit at tt
+   * - latency, first flip-flop word change to far pad
+     - 840 ps
+     -
+     -
+     -
+   * - pad impedance, four levels and every trim code
+     - 49.9 to 50.1 ohm
+     - 61.0 to 62.0 ohm
+     - 41.0 to 41.6 ohm
+     - 45 to 55 ohm
+   * - largest driver FET drop
+     - 74 mV
+     - 85 mV
+     - 71 mV
+     -
+   * - middle-eye trim range, up and down
+     - 42.2%, 45.1%
+     - 42.2%, 45.1%
+     - 42.2%, 45.1%
+     - 25% each
+   * - pre-driver edge at the unit gates (20-80%)
+     - 11.7 ps
+     - 15.5 ps
+     - 10.0 ps
+     - 10 ps at ss (budget)
+   * - serializer errors, main and post-cursor
+     - 0, 0 of 53
+     - 0, 0 of 53
+     - 0, 0 of 53
+     - 0
+   * - 4:1 retiming setup and hold margin
+     - 32.7, 22.5 ps
+     - 22.1, 30.0 ps
+     - 38.6, 18.2 ps
+     -
+   * - decode MSB to LSB skew
+     - 2.0 ps
+     - 2.5 ps
+     - 2.1 ps
+     - 2 ps (budget)
+
+The impedance is off at ss and ff because the lane and the driver bench run the
+codes that a DC search chose at tt. The lane makes bit errors at ss, so that
+column's swing and eyes are not the design's. A 32-symbol lane run from the
+other divider start state gave no error in 64 bits at tt.
+
+.. image:: plots/eye_tt.png
+
 
 Not yet built
 -------------

@@ -19,6 +19,7 @@ class Arguments:
     netlist = "cells.spice"
     symbols = 32
     divider_ic = [("xslice.xclock.xdiv1.state", "0")]
+    ck2g_parity = 0
 
 
 @pytest.fixture
@@ -98,15 +99,34 @@ def test_word_bits_in_send_order(deck):
                 assert level_at(points, middle) == expected, (stream, lane, word)
 
 
-def test_word_changes_clear_of_both_clock_phases(deck):
-    """Word changes sit midway between the two ck2g phases that the dividers can take."""
-    lines, _, first, _ = deck
-    quarter = lane_deck.WORD / 4
-    for line in lines:
-        if line.startswith("vd"):
-            for time in re.findall(r"([\d.]+)p \{", line)[1::2]:
-                offset = (float(time) * 1e-12 - lane_deck.CLOCK_START - lane_deck.CHAIN_DELAY) % (lane_deck.WORD / 2)
-                assert abs(offset - quarter) < 1e-13
+@pytest.mark.parametrize("parity", [0, 1])
+def test_word_changes_half_a_word_from_capture(tmp_path, parity):
+    """Word changes sit half a word period from the flip-flops' capture edges of that state."""
+    codes = tmp_path / "codes.txt"
+    codes.write_text(CODES)
+    arguments = Arguments()
+    arguments.codes = lane_deck.read_codes(codes)
+    arguments.ck2g_parity = parity
+    lines, *_ = lane_deck.build(arguments)
+    capture = lane_deck.CLOCK_START + parity * lane_deck.WORD / 2 + lane_deck.CHAIN_DELAY
+    changes = [float(time) * 1e-12 for line in lines if line.startswith("vd")
+               for time in re.findall(r"([\d.]+)p \{", line)[1::2]]
+    assert changes
+    for time in changes:
+        offset = (time - capture) % lane_deck.WORD
+        assert abs(offset - lane_deck.WORD / 2) < 1e-13
+
+
+def test_states_differ_by_half_a_word(tmp_path):
+    codes = tmp_path / "codes.txt"
+    codes.write_text(CODES)
+    firsts = []
+    for parity in (0, 1):
+        arguments = Arguments()
+        arguments.codes = lane_deck.read_codes(codes)
+        arguments.ck2g_parity = parity
+        firsts.append(lane_deck.build(arguments)[2])
+    assert firsts[1] - firsts[0] == pytest.approx(lane_deck.WORD / 2)
 
 
 def test_clock_phases_in_quadrature(deck):

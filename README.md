@@ -21,7 +21,41 @@ Leaf cells are xschem schematics in `cells/`, the levels above them are SPICE in
 
 ## Results
 
-SIGNOFF_RESULTS_TABLE
+Every figure comes from ngspice on the schematics (no layout exists). The lane
+runs name the `signoff sim signoff/kahlevel.toml lane` run at the corner given;
+the driver and serializer figures come from the `driver` and `serializer`
+benches of the same configuration.
+
+| figure | tt_25c | ss_100c | ff_0c | limit | run |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, far pad | 0 of 254 | 35 of 254 | 0 of 254 | 0 | lane |
+| worst eye width | 0.650 UI | closed | 0.670 UI | 0.45 UI at ss | lane |
+| eye widths, lower / middle / upper | 0.650 / 0.757 / 0.652 UI | | 0.674 / 0.759 / 0.670 UI | | lane |
+| eye heights, lower / middle / upper | 129 / 150 / 129 mV | | 154 / 176 / 153 mV | | lane |
+| outer swing, far pad | 0.471 Vppd | 0.292 Vppd (with errors) | 0.534 Vppd | 0.36 Vppd at ss | lane |
+| electrical RLM, far pad, codes 16/16 | 95.5% | | 95.7% | | lane |
+| energy, slice with clock buffers | 0.267 pJ/bit | 0.199 pJ/bit | 0.347 pJ/bit | 0.6 pJ/bit at tt | lane |
+| pad impedance (dV/dI), four levels, every trim code | 49.9 to 50.1 ohm | 61.0 to 62.0 ohm | 41.0 to 41.6 ohm | 45 to 55 ohm | driver |
+| largest driver FET drop | 74 mV | 85 mV | 71 mV | about 0.1 V | driver |
+| middle-eye trim range, up / down | 42.2% / 45.1% | 42.2% / 45.1% | 42.2% / 45.1% | 25% each | driver |
+| serializer main and post-cursor errors | 0 / 0 of 53 | 0 / 0 of 53 | 0 / 0 of 53 | 0 | serializer |
+| 4:1 retiming setup / hold margin | 32.7 / 22.5 ps | 22.1 / 30.0 ps | 38.6 / 18.2 ps | | serializer |
+
+The codes at every corner are those that a DC search at tt chose, because
+impedance calibration is not built yet, which is why the impedance is off at ss
+and ff. The lane does not yet carry the PRBS at ss, and that corner's swing and
+eye rows are open. A 32-symbol lane run from the other divider start state
+(`make lane-startup`, tt) gave no error in 64 bits, 250 ps earlier. The ff lane
+figures are from the run that preceded the last change of the bench's word
+timing, which moved only the words' launch and not the data path.
+
+The far-pad eye at tt from the lane run:
+
+![far-pad eye at tt](doc/plots/eye_tt.png)
+
+The linear channel study (`make study`, channel model with an ideal source, no
+transistors) gives a worst eye of 0.54 UI behind a 10 ps edge without the
+post-cursor tap and 0.67 UI with the default 15% tap.
 
 ## Use
 
@@ -29,7 +63,7 @@ Two commands set everything up on a fresh machine and run it:
 
 | command | what it does |
 |---|---|
-| `make lane` | netlists the cells, builds the channel and runs the lane at typical: PRBS7 over 127 symbols through slice, pads and channel, printing bit errors, eyes, swing and energy, and writing `doc/plots/eye_tt.png` |
+| `make lane` | netlists the cells, builds the channel and runs the lane at typical: PRBS7 over 127 symbols through slice, pads and channel, printing bit errors, eyes, swing and energy, and writing `doc/plots/eye_tt.png` (about 20 CPU minutes; it exits non-zero while the model's agreement row cannot be measured) |
 | `make test` | the project's own tests (measurement code, bench generator, channel model) |
 
 Other targets: `make lane-startup` (a 32-symbol lane run from the other divider
