@@ -143,7 +143,7 @@ carries the pattern.
    * - eye heights, lower, middle, upper
      - 129, 150, 129 mV
      -
-     - 154, 176, 153 mV
+     - 154, 176, 154 mV
      -
    * - electrical RLM at codes 16/16
      - 95.5%

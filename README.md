@@ -30,8 +30,8 @@ benches of the same configuration.
 |---|---|---|---|---|---|
 | PRBS7 bit errors, far pad | 0 of 254 | 35 of 254 | 0 of 254 | 0 | lane |
 | worst eye width | 0.650 UI | closed | 0.670 UI | 0.45 UI at ss | lane |
-| eye widths, lower / middle / upper | 0.650 / 0.757 / 0.652 UI | | 0.674 / 0.759 / 0.670 UI | | lane |
-| eye heights, lower / middle / upper | 129 / 150 / 129 mV | | 154 / 176 / 153 mV | | lane |
+| eye widths, lower / middle / upper | 0.650 / 0.757 / 0.652 UI | | 0.674 / 0.758 / 0.670 UI | | lane |
+| eye heights, lower / middle / upper | 129 / 150 / 129 mV | | 154 / 176 / 154 mV | | lane |
 | outer swing, far pad | 0.471 Vppd | 0.292 Vppd (with errors) | 0.534 Vppd | 0.36 Vppd at ss | lane |
 | electrical RLM, far pad, codes 16/16 | 95.5% | | 95.7% | | lane |
 | energy, slice with clock buffers | 0.267 pJ/bit | 0.199 pJ/bit | 0.347 pJ/bit | 0.6 pJ/bit at tt | lane |
@@ -45,9 +45,7 @@ The codes at every corner are those that a DC search at tt chose, because
 impedance calibration is not built yet, which is why the impedance is off at ss
 and ff. The lane does not yet carry the PRBS at ss, and that corner's swing and
 eye rows are open. A 32-symbol lane run from the other divider start state
-(`make lane-startup`, tt) gave no error in 64 bits, 250 ps earlier. The ff lane
-figures are from the run that preceded the last change of the bench's word
-timing, which moved only the words' launch and not the data path.
+(`make lane-startup`, tt) gave no error in 64 bits, 250 ps earlier.
 
 The far-pad eye at tt from the lane run:
 
