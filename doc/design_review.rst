@@ -75,7 +75,8 @@ description below.
      - The dividers free-run with no reset. Their start state only shifts the
        latency, and the 16:8 stage works at either ck1g phase.
      - Lane run of 32 symbols from the other divider state, bits compared
-       (``make lane-startup``): no error in 64 bits, latency 250 ps shorter.
+       (``make lane-startup``): no error in 64 bits, and the same latency
+       from the words' launch (838 ps against 840 ps in the other state).
    * - DR7
      - The plan's modulator has a 1.2 V Vpi, but the outer swing delivered at
        the far pad with the default tap is less than half of that, so the
@@ -123,4 +124,5 @@ description below.
      - The post mux's window-0 input comes from a register that holds lane 3
        of the previous group.
      - Serializer bench: post output against main output delayed by one UI
-       across group boundaries (goal serializer.post_errors).
+       across group boundaries (project row serializer_post_order): no error
+       in 53 symbols at tt, ss and ff.

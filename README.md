@@ -45,7 +45,8 @@ The codes at every corner are those that a DC search at tt chose, because
 impedance calibration is not built yet, which is why the impedance is off at ss
 and ff. The lane does not yet carry the PRBS at ss, and that corner's swing and
 eye rows are open. A 32-symbol lane run from the other divider start state
-(`make lane-startup`, tt) gave no error in 64 bits, 250 ps earlier.
+(`make lane-startup`, tt) gave no error in 64 bits, with the same latency from
+the words' launch (838 ps against 840 ps).
 
 The far-pad eye at tt from the lane run:
 
