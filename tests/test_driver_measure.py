@@ -1,12 +1,14 @@
+import functools
 import math
 import pathlib
 import subprocess
 import sys
+import tempfile
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "driver"
+DECK = ROOT / "tests" / "cases" / "driver" / "thevenin.sp"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import driver_dc  # noqa: E402
@@ -144,15 +146,26 @@ def test_cases_order(tmp_path):
 
 # RAW FILES
 
+@functools.lru_cache(maxsize=None)
+def cases():
+    """Raw files of the Thevenin deck, written by ngspice for this test run."""
+    folder = pathlib.Path(tempfile.mkdtemp(prefix="driver_raw_"))
+    done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True, timeout=60)
+    names = ("ohm50_low.raw", "ohm50_high.raw", "ohm100_low.raw", "ohm100_high.raw")
+    if done.returncode or not all((folder / name).is_file() for name in names):
+        raise RuntimeError(f"ngspice did not write the raw files:\n{done.stdout}\n{done.stderr}")
+    return folder
+
+
 def test_raw_from_ngspice():
-    table, points = driver_dc.read_raw(CASES / "ohm50_low.raw")
+    table, points = driver_dc.read_raw(cases() / "ohm50_low.raw")
     assert points == 1
     assert set(table) == {"v(source)", "v(pad)", "v(term)", "i(vsource)", "i(vterm)"}
     assert close(table["v(pad)"][0], 0.4725) and close(table["v(term)"][0], 0.345)
 
 
 def test_raw_every_truncation_fails(tmp_path):
-    text = (CASES / "ohm50_low.raw").read_text()
+    text = (cases() / "ohm50_low.raw").read_text()
     path = tmp_path / "case.raw"
     # only the closing blank line may go
     for length in range(len(text) - 1):
@@ -162,7 +175,7 @@ def test_raw_every_truncation_fails(tmp_path):
 
 @pytest.mark.parametrize("value", ["nan", "inf", "-inf", "NaN"])
 def test_raw_not_finite(tmp_path, value):
-    text = (CASES / "ohm50_low.raw").read_text().replace("4.725000000000001e-01", value)
+    text = (cases() / "ohm50_low.raw").read_text().replace("4.725000000000001e-01", value)
     path = tmp_path / "case.raw"
     path.write_text(text)
     assert_fails(driver_dc.read_raw, path)
@@ -183,7 +196,7 @@ def test_node_names():
 def ngspice_pair(first, second):
     raw = {}
     for name in (first, second):
-        table, _ = driver_dc.read_raw(CASES / name)
+        table, _ = driver_dc.read_raw(cases() / name)
         for key, values in table.items():
             raw.setdefault(key, []).extend(values)
     return driver_dc.pair(raw, 0)
