@@ -69,7 +69,9 @@ Other targets: `make lane-startup` (a 32-symbol lane run from the other divider
 start state), `make study` (the linear channel study), `make signoff` (the whole
 sign-off run). CI runs `.ci/run`, which installs the Python packages, builds,
 runs `make test` and then `signoff run signoff/kahlevel.toml` whole, and prints
-`signoff/pending`.
+`signoff/pending`. On 8 cores the whole of it takes about 22 minutes, most of it
+the four lane runs (tt, ss, ff, and ss with every wire load doubled for the
+stretch row), each about 17 CPU minutes.
 
 ## Sign-off
 
