@@ -53,25 +53,35 @@ def dut(codes, vdd):
     return lines
 
 
-def deck_dc(args):
+def deck_start(title, args):
+    """Title, models, cells, supply and the driver's codes and DACs of a bench deck."""
     header, netlist, root, codes_path, vdd = args[:4] + [float(args[4])]
     codes = read_codes(codes_path)
-    out = ["* driver DC bench", '.include "%s"' % header, '.include "%s"' % netlist,
+    out = ["* " + title, '.include "%s"' % header, '.include "%s"' % netlist,
            '.include "%s/lane/driver_side.sp"' % root, "vdd VDD 0 dc %g" % vdd]
-    out += dut(codes, vdd)
+    return out + dut(codes, vdd), codes, vdd
+
+
+def driver_and_load(vdd):
+    """The driver side, its near pad and the far end's DC equivalent."""
+    return ["xdrv VDD 0 d00 d01 d10 d11 p00 p01 p10 p11 zo0 zo1 zo2 zo3 zm0 zm1 zm2 zm3 "
+            "bp_o bn_o bp_m bn_m th0 th1 th2 th3 th4 tl0 tl1 tl2 tl3 tl4 f0 f1 f2 pad driver_side",
+            "xpad 0 pad esd_pad",
+            "rload pad term %g" % LOAD_OHM,
+            "vterm term 0 dc %g" % (vdd / 2)]
+
+
+def deck_dc(args):
+    out, codes, vdd = deck_start("driver DC bench", args)
 
     # SYMBOL INPUTS
     for kind in ["d", "p"]:
         for level in LEVEL_INPUTS:
             out.append("v%s%s %s%s_s 0 dc 0" % (kind, level, kind, level))
             out.append("r%s%s %s%s_s %s%s 1k" % (kind, level, kind, level, kind, level))
-    out.append("xdrv VDD 0 d00 d01 d10 d11 p00 p01 p10 p11 zo0 zo1 zo2 zo3 zm0 zm1 zm2 zm3 "
-               "bp_o bn_o bp_m bn_m th0 th1 th2 th3 th4 tl0 tl1 tl2 tl3 tl4 f0 f1 f2 pad driver_side")
 
-    # PAD AND FAR END
-    out.append("xpad 0 pad esd_pad")
-    out.append("rload pad term %g" % LOAD_OHM)
-    out.append("vterm term 0 dc %g" % (vdd / 2))
+    # DRIVER, PAD AND FAR END
+    out += driver_and_load(vdd)
 
     # OPERATING POINTS
     # One op a case: a DC sweep that steps the sources from the previous solution
@@ -108,11 +118,7 @@ def cases(codes):
 
 
 def deck_edge(args):
-    header, netlist, root, codes_path, vdd = args[:4] + [float(args[4])]
-    codes = read_codes(codes_path)
-    out = ["* driver edge bench", '.include "%s"' % header, '.include "%s"' % netlist,
-           '.include "%s/lane/driver_side.sp"' % root, "vdd VDD 0 dc %g" % vdd]
-    out += dut(codes, vdd)
+    out, codes, vdd = deck_start("driver edge bench", args)
 
     # 11/00 toggle, 15 ps source edges behind 100 ohm; the previous symbol is the other level
     high = "pulse(0 %g 100p 15p 15p 47.5p 125p)" % vdd
@@ -123,11 +129,7 @@ def deck_edge(args):
             name = kind + level
             out.append("v%s %s_s 0 %s" % (name, name, wave.get(name, "dc 0")))
             out.append("r%s %s_s %s 100" % (name, name, name))
-    out.append("xdrv VDD 0 d00 d01 d10 d11 p00 p01 p10 p11 zo0 zo1 zo2 zo3 zm0 zm1 zm2 zm3 "
-               "bp_o bn_o bp_m bn_m th0 th1 th2 th3 th4 tl0 tl1 tl2 tl3 tl4 f0 f1 f2 pad driver_side")
-    out.append("xpad 0 pad esd_pad")
-    out.append("rload pad term %g" % LOAD_OHM)
-    out.append("vterm term 0 dc %g" % (vdd / 2))
+    out += driver_and_load(vdd)
     lo, hi = 0.2 * vdd, 0.8 * vdd
     ctl = [".tran 0.5p 450p", ".control", "set num_threads=1", "run"]
     for net in ["pu_b", "pd"]:
