@@ -7,6 +7,8 @@
 #   params       params.txt from the tables
 #   run          logic run, nominal, calibration and training, to codes.txt
 #   seeds        replica tables of the mismatch seeds, params.txt again, logic runs of seeds 1 to 8
+#   calseeds     replica tables of the mismatch seeds, then calibration alone for seeds 1 to 8,
+#                codes to codes_seed1.txt .. codes_seed8.txt
 #   nominal      replica calibrate tables params run
 #   calibration  replica calibrate
 # CHAIN_TABLES names a folder of finished tables to use instead of the block runs,
@@ -14,7 +16,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-stages="replica calibrate tables params run seeds nominal calibration"
+stages="replica calibrate tables params run seeds calseeds nominal calibration"
 dir=${SIGNOFF_DIR:-}
 if [ $# -gt 0 ] && [[ " $stages " != *" $1 "* ]]; then
     dir=$1
@@ -43,6 +45,38 @@ need() {
     done
 }
 
+# STAGE CACHE
+# The lane, model and driver benches of one sign-off run calibrate on the same tables
+# at a corner. A chain under a run's spec folder keeps what each stage leaves behind in
+# the run's chain-cache folder, keyed by the corner's header, the netlists, the logic
+# bench, the bench scripts and the stages before it, and a later chain with the same
+# key takes a copy in place of the block runs. The folder goes with the run, so nothing carries over to the
+# next one. A chain given other tables or another logic bench takes no copy.
+cache=
+if [ -z "${CHAIN_TABLES:-}" ] && [ -z "${LOGIC_BENCH:-}" ] && [[ ${SIGNOFF_DIR:-} == */spec/*/* ]]; then
+    for file in "${SIGNOFF_HEADER:-}" "${SIGNOFF_NETLIST:-}"; do
+        [ -f "$file" ] || fail "no $file to key the stage cache"
+    done
+    [ -f "$bench" ] || fail "$bench is missing: run make all"
+    cache=${SIGNOFF_DIR%/spec/*}/chain-cache
+    mkdir -p "$cache"
+    base_key=$( { cat "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$bench"
+                  find "$root/lane" "$root/channel" "$root/benches" -maxdepth 1 -type f \
+                      \( -name '*.sp' -o -name '*.py' -o -name '*.sh' \) | sort | xargs cat; } | sha256sum | cut -c1-16)
+fi
+sequence=
+PRODUCTS="tables calibration_params.txt params.txt codes.txt codes_seed*.txt logic_*.log result_*.txt"
+
+# cached_copy FROM TO PRODUCTS: the products, as paths under FROM, to the same paths under TO
+cached_copy() {
+    local from=$1 to=$2 path
+    for path in $(cd "$from" && shopt -s nullglob && echo $3); do
+        [ -e "$from/$path" ] || continue
+        mkdir -p "$to/$(dirname "$path")"
+        cp -a "$from/$path" "$to/$(dirname "$path")/"
+    done
+}
+
 # CPU TIME
 # bash's times gives the CPU of every finished child, simulators included. It
 # must run in this shell, not in a command substitution.
@@ -51,7 +85,7 @@ children_cpu() {
                    printf "%.1f", total }' "$1"
 }
 
-staged() {
+measured() {
     local stage=$1
     shift
     times > "$dir/times_before.txt"
@@ -59,6 +93,38 @@ staged() {
     times > "$dir/times_after.txt"
     echo "$stage $(awk -v a="$(children_cpu "$dir/times_before.txt")" -v b="$(children_cpu "$dir/times_after.txt")" \
         'BEGIN { printf "%.1f", b - a }')" >> "$dir/cpu.txt"
+}
+
+# A stage runs at most once a key: a second chain waits on the lock and then copies.
+# keyed KEY PRODUCTS STAGE COMMAND...
+keyed() {
+    local key=$1 products=$2 stage=$3 entry lock
+    shift 2
+    if [ -z "$cache" ]; then
+        measured "$@"
+        return
+    fi
+    entry=$cache/$(echo "$base_key $key" | sha256sum | cut -c1-16)
+    exec {lock}> "$entry.lock"
+    flock "$lock"
+    if [ -f "$entry/done" ]; then
+        cached_copy "$entry" "$dir" "$products"
+        echo "chain: stage $stage copied from $entry" >&2
+        echo "$stage 0.0" >> "$dir/cpu.txt"
+    else
+        measured "$@"
+        rm -rf "$entry"
+        mkdir -p "$entry"
+        cached_copy "$dir" "$entry" "$products"
+        touch "$entry/done"
+    fi
+    flock -u "$lock"
+    exec {lock}>&-
+}
+
+staged() {
+    sequence="$sequence $1"
+    keyed "$sequence" "$PRODUCTS" "$@"
 }
 
 copied() {
@@ -110,20 +176,35 @@ logic_run() {
         fail "logic run $name printed no complete result, see $log"
 }
 
+# codes_file RUN [FILE]
 codes_file() {
+    local out=$dir/${2:-codes.txt}
     awk '$1 == "code" && $2 ~ /^(zc_o|zc_m|bp_o|bn_o|bp_m|bn_m|c10|c01|ffe)$/ { print $2 " = " $4 }' \
-        "$dir/result_$1.txt" > "$dir/codes.txt"
-    [ "$(wc -l < "$dir/codes.txt")" -eq 9 ] || fail "the $1 run gave no nine driver codes"
+        "$dir/result_$1.txt" > "$out"
+    [ "$(wc -l < "$out")" -eq 9 ] || fail "the $1 run gave no nine driver codes"
 }
 
 # The replica alone decides the codes of calibration, so its run takes params
 # without link data, whose training stops at once at c10 = c01 = 16.
-calibrate() {
+calibration_params() {
     need "$tables/replica.tab"
     "$python" "$root/benches/model_params.py" calibration --corner "$corner" --replica "$tables/replica.tab" \
         --source "replica table: $(origin)" --out "$dir/calibration_params.txt" || fail "calibration params failed"
+}
+
+calibrate() {
+    calibration_params
     logic_run calibration "$dir/calibration_params.txt" 0
     codes_file calibration
+}
+
+# The params now carry the seeds' replica tables, and each seed calibrates on its own.
+calibrate_seeds() {
+    calibration_params
+    for seed in 1 2 3 4 5 6 7 8; do
+        logic_run "calibration_seed$seed" "$dir/calibration_params.txt" "$seed"
+        codes_file "calibration_seed$seed" "codes_seed$seed.txt"
+    done
 }
 
 origin() {
@@ -172,15 +253,16 @@ run() {
     codes_file seed0
 }
 
-seed_tables() {
-    replica_seeds
-    build_params
-}
-
 seed_runs() {
     for seed in 1 2 3 4 5 6 7 8; do
         logic_run "seed$seed" "$params" "$seed"
     done
+}
+
+# The seed tables follow the nominal replica table alone, whatever ran in between.
+seed_tables() {
+    keyed "replica replica_seeds" "tables/replica.tab tables/replica" replica_seeds replica_seeds
+    sequence="$sequence replica_seeds"
 }
 
 # STAGES
@@ -192,8 +274,12 @@ for stage in "$@"; do
         params) staged params build_params ;;
         run) staged run run ;;
         seeds)
-            staged seed_tables seed_tables
+            seed_tables
+            staged params_seeds build_params
             staged seed_runs seed_runs ;;
+        calseeds)
+            seed_tables
+            staged calibration_seeds calibrate_seeds ;;
         nominal)
             staged replica replica
             staged calibrate calibrate

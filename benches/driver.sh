@@ -4,46 +4,110 @@ set -u
 root=$PWD
 helper="$root/benches/driver_dc.py"
 cd "$SIGNOFF_DIR" || exit 1
+seeds=8
+
+# CPU TIME
+# bash's times gives the CPU of every finished child, simulators included. It must
+# run in this shell, because a command substitution's subshell starts its count at zero.
+cpu_mark() {
+    times > times.txt
+    awk -v part="$1" 'NR == 1 && FILENAME == "cpu_start.txt" { before = $1 }
+                      FILENAME == "times.txt" && FNR == 2 { for (f = 1; f <= 2; f++) { split($f, p, "m"); now += p[1] * 60 + p[2] } }
+                      END { if (part != "") printf "cpu_%s_s = %.1f\n", part, now - before; printf "%.3f\n", now > "cpu_start.txt" }' \
+        cpu_start.txt times.txt
+}
+echo 0 > cpu_start.txt
 
 # CODES
-# The logic calibrates on the model of this corner's replica, nominal, and the
-# driver runs at the codes it found, with c10 = c01 = 16.
+# The logic calibrates on the model of this corner's replica, nominal and each mismatch
+# seed, and the driver runs at the codes it found, with c10 = c01 = 16.
 if [ -n "${DRIVER_CODES:-}" ]; then
     codes=$DRIVER_CODES
     [[ $codes = /* ]] || codes=$root/$codes
-    echo "DRIVER_CODES is set, so the driver runs $codes, not the calibrated codes at $SIGNOFF_CORNER" >&2
+    echo "DRIVER_CODES is set, so the driver runs $codes, not the calibrated codes at $SIGNOFF_CORNER, and no seeds" >&2
+    seeds=0
 else
-    if ! bash "$root/benches/chain.sh" "$SIGNOFF_DIR/calibration" calibration > chain.log 2>&1; then
+    if ! bash "$root/benches/chain.sh" "$SIGNOFF_DIR/calibration" calibration calseeds > chain.log 2>&1; then
         echo "the calibration chain failed; see $SIGNOFF_DIR/chain.log" >&2
         tail -n 20 chain.log >&2
         exit 1
     fi
-    python3 "$root/benches/model_params.py" calibration-figures "$SIGNOFF_DIR/calibration" || exit 1
+    python3 "$root/benches/model_params.py" calibration-figures "$SIGNOFF_DIR/calibration" --seeds $seeds || exit 1
     codes=$SIGNOFF_DIR/calibration/codes.txt
 fi
 [ -f "$codes" ] || { echo "no codes file $codes" >&2; exit 1; }
 cp "$codes" codes.txt || exit 1
 echo "driver codes from $codes:" $(sed -e 's/#.*//' -e 's/ *= */ /' codes.txt)
+for seed in $(seq 1 $seeds); do
+    mkdir -p seed$seed
+    cp "$SIGNOFF_DIR/calibration/codes_seed$seed.txt" seed$seed/codes.txt || exit 1
+    echo "driver codes of seed $seed:" $(sed -e 's/#.*//' -e 's/ *= */ /' seed$seed/codes.txt)
+done
+cpu_mark chain
 
+# attempt DECK LOG MARKER: the deck in its own folder, where it writes its raw files
+attempt() {
+    (cd "$(dirname "$1")" && ngspice -b "$(basename "$1")") > "$2" 2>&1
+    grep -q "^$3" "$2" && ! grep -qi "could not be simulated\|simulation(s) aborted\|op failed\|timestep too small" "$2"
+}
+
+# run DECK LOG MARKER
+# Source stepping under KLU lost one seed's operating point at ss and 0 C, and the
+# default sparse solver took the same deck through, so a failed deck runs once more so.
 run() {
-    # deck, log, the deck's closing echo
-    ngspice -b "$1" > "$2" 2>&1
-    grep -q "^$3" "$2" || { echo "$1 did not finish, see $SIGNOFF_DIR/$2" >&2; exit 1; }
-    if grep -qi "could not be simulated\|simulation(s) aborted\|op failed\|timestep too small" "$2"; then
-        echo "an operating point failed, see $SIGNOFF_DIR/$2" >&2
-        exit 1
+    local solver=".option noopiter gminsteps=0 klu" retry
+    attempt "$@" && return
+    if grep -qxF "$solver" "$1"; then
+        retry=${1%.sp}_noklu.sp
+        echo "$1 failed under KLU, see $SIGNOFF_DIR/${2%.log}_klu.log; run again without it" >&2
+        mv "$2" "${2%.log}_klu.log"
+        sed "s/^$solver\$/${solver% klu}/" "$1" > "$retry"
+        attempt "$retry" "$2" "$3" && return
     fi
+    echo "$1 did not finish or an operating point failed, see $SIGNOFF_DIR/$2" >&2
+    exit 1
+}
+
+# dc_deck CODES PART: the DC deck of one part of the states on stdout
+dc_deck() {
+    python3 "$helper" deck_dc "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root" "$1" "$SIGNOFF_VDD" "$2"
+}
+
+# seed_decks PART SEED...: each seed's DC deck, flattened with the driver's own draws of the seed
+seed_decks() {
+    python3 "$helper" deck_seeds "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root" "$SIGNOFF_VDD" "$@" || exit 1
 }
 
 # DC LEVELS, IMPEDANCE AND TRIM SWEEP
-python3 "$helper" deck_dc "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root" codes.txt "$SIGNOFF_VDD" > dc.sp || exit 1
-run dc.sp dc.log driver_dc_done
-python3 "$helper" measure "$SIGNOFF_VDD" codes.txt || exit 1
+if [ $seeds -eq 0 ]; then
+    dc_deck codes.txt all > dc.sp || exit 1
+    run dc.sp dc.log driver_dc_done
+    python3 "$helper" measure "$SIGNOFF_VDD" codes.txt || exit 1
+    cpu_mark dc
+else
+    dc_deck codes.txt levels > dc.sp || exit 1
+    run dc.sp dc.log driver_dc_done
+    cpu_mark dc_nominal
+
+    seed_decks levels $(seq 1 $seeds)
+    for seed in $(seq 1 $seeds); do
+        run seed$seed/dc_levels.sp seed$seed/dc_levels.log driver_dc_done
+    done
+    cpu_mark dc_seeds
+
+    # The trim states run on the seed whose levels lie furthest from 50 ohm.
+    worst=$(python3 "$helper" worst_seed "$SIGNOFF_VDD" $seeds) || exit 1
+    seed_decks trim $worst
+    run seed$worst/dc_trim.sp seed$worst/dc_trim.log driver_dc_done
+    python3 "$helper" measure_seeds "$SIGNOFF_VDD" $seeds $worst || exit 1
+    cpu_mark dc_trim
+fi
 
 # FINE RANGES AND COARSE REACH
 python3 "$helper" deck_sets "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root" codes.txt "$SIGNOFF_VDD" > sets.sp || exit 1
 run sets.sp sets.log driver_sets_done
 python3 "$helper" measure_sets || exit 1
+cpu_mark sets
 
 # PRE-DRIVER EDGE AT THE UNIT GATES
 python3 "$helper" deck_edge "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root" codes.txt "$SIGNOFF_VDD" > edge.sp || exit 1
@@ -51,3 +115,4 @@ run edge.sp edge.log driver_edge_done
 awk '/^edge / { for (i = 3; i <= 4; i++) { if ($i !~ /^[0-9.eE+-]+$/) bad = 1; else if ($i > worst) worst = $i } }
      END { if (bad || worst == 0) exit 1; printf "predrv_edge_ps = %.3g\n", worst * 1e12 }' edge.log || {
     echo "edge measurement failed, see $SIGNOFF_DIR/edge.log" >&2; exit 1; }
+cpu_mark edge

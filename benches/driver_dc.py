@@ -1,11 +1,13 @@
 """Driver bench: writes the DC and edge decks, and reduces their results."""
 import math
+import pathlib
 import re
 import sys
 
 LEVEL_INPUTS = ["00", "01", "10", "11"]
 STEP_V = 0.005
 LOAD_OHM = 50.0
+TARGET_OHM = 50.0
 CODE_BITS = {"zc_o": 5, "zc_m": 5, "bp_o": 6, "bn_o": 6, "bp_m": 6, "bn_m": 6, "c10": 5, "c01": 5, "ffe": 3}
 BUSES = [("zo", "zc_o"), ("zm", "zc_m"), ("bpo", "bp_o"), ("bno", "bn_o"), ("bpm", "bp_m"), ("bnm", "bn_m"),
          ("th", "c10"), ("tl", "c01"), ("f", "ffe")]
@@ -90,6 +92,14 @@ def load_sweep(vdd):
 
 
 def deck_dc(args):
+    print(dc_text(args))
+
+
+def dc_text(args):
+    """The DC states of one part: all, levels (the first four) or trim (the others)."""
+    part = args[5] if len(args) > 5 else "all"
+    if part not in PARTS:
+        raise SystemExit("no DC part %r" % part)
     out, codes, vdd = deck_start("driver DC bench", args)
     out += dut(codes, vdd)
 
@@ -107,7 +117,10 @@ def deck_dc(args):
     # Each state is a two-point sweep of the far end, so the second point starts from the first.
     ctl = [".control", "set filetype=ascii", "set num_threads=1"]
     state = {}
+    sources = state_sources(codes)
     for number, (index, upper, lower) in enumerate(states(codes)):
+        if not PARTS[part](number) or sources[number] != number:
+            continue
         values = {}
         for kind in ["d", "p"]:
             for i, name in enumerate(LEVEL_INPUTS):
@@ -121,7 +134,7 @@ def deck_dc(args):
                 state[name] = value
         ctl += [load_sweep(vdd), "write case%03d.raw all" % number]
     ctl += ["echo driver_dc_done", ".endc", ".end"]
-    print("\n".join(out + ctl))
+    return "\n".join(out + ctl)
 
 
 def states(codes):
@@ -130,6 +143,16 @@ def states(codes):
     table += [(2, value, codes["c01"]) for value in range(32)]
     table += [(1, codes["c10"], value) for value in range(32)]
     return table
+
+
+def state_sources(codes):
+    """The state whose raw file serves each state. A trim state at the codes of a level
+    state is that level state, so it runs once."""
+    table = states(codes)
+    return [table.index(state) for state in table]
+
+
+PARTS = {"all": lambda number: True, "levels": lambda number: number < 4, "trim": lambda number: number >= 4}
 
 
 def cases(codes):
@@ -248,13 +271,15 @@ def read_raw(path):
     return table, points
 
 
-def read_states(pattern, count):
-    """The raw files pattern % 0 .. count - 1, two points each, as one table."""
+def read_states(pattern, count, sources=None):
+    """The raw files pattern % 0 .. count - 1, two points each, as one table; sources
+    names the file of each state where one state serves another."""
     raw = {}
     for number in range(count):
-        table, points = read_raw(pattern % number)
+        path = pattern % (number if sources is None else sources[number])
+        table, points = read_raw(path)
         if points != 2:
-            raise SystemExit("%s has %d points" % (pattern % number, points))
+            raise SystemExit("%s has %d points" % (path, points))
         for name, values in table.items():
             raw.setdefault(name, []).extend(values)
     lengths = {len(values) for values in raw.values()}
@@ -300,15 +325,21 @@ def fet_drop(raw, vdd, point):
     return max(drops)
 
 
-def measure(args):
-    vdd = float(args[0])
-    codes = read_codes(args[1])
-    raw = read_states("case%03d.raw", len(states(codes)))
-    impedances, levels, upper, lower, drops = [], [], [], [], []
+def level_results(raw, vdd):
+    """Levels, impedances and FET drops of the four level states."""
+    levels, impedances = [], []
     for index in range(4):
         v, z = pair(raw, 2 * index)
         levels.append(v)
         impedances.append(z)
+    if not levels[0] < levels[1] < levels[2] < levels[3]:
+        raise SystemExit("levels out of order: %s" % ", ".join("%.4f V" % v for v in levels))
+    return levels, impedances, [fet_drop(raw, vdd, p) for p in range(8)]
+
+
+def trim_results(raw, vdd, levels):
+    """Impedances, FET drops at the end codes, and the trim figures of the 64 trim states."""
+    impedances, upper, lower = [], [], []
     for value in range(32):
         v, z = pair(raw, 8 + 2 * value)
         upper.append(v)
@@ -316,8 +347,7 @@ def measure(args):
         v, z = pair(raw, 72 + 2 * value)
         lower.append(v)
         impedances.append(z)
-    for p in list(range(8)) + [8, 9, 70, 71, 72, 73, 134, 135]:
-        drops.append(fet_drop(raw, vdd, p))
+    drops = [fet_drop(raw, vdd, p) for p in [8, 9, 70, 71, 72, 73, 134, 135]]
     eye = upper[16] - lower[16]
     swing = levels[3] - levels[0]
     if swing <= 0 or eye <= 0:
@@ -326,14 +356,6 @@ def measure(args):
                 for hi in range(32) for lo in range(32)}
     best = max((300.0 * spacing / swing, hi, lo) for (hi, lo), spacing in spacings.items())
     figures = [
-        ("impedance_min_ohm", min(impedances)),
-        ("impedance_max_ohm", max(impedances)),
-        ("fet_drop_max_v", max(drops)),
-    ]
-    figures += [("level%d_v" % i, v) for i, v in enumerate(levels)]
-    figures += [("impedance_level%d_ohm" % i, impedances[i]) for i in range(4)]
-    figures += [
-        ("middle_eye_v", eye),
         ("trim_up_pct", 100.0 * ((upper[31] - lower[31]) - eye) / eye),
         ("trim_down_pct", 100.0 * (eye - (upper[0] - lower[0])) / eye),
         ("trim_step_pct", 100.0 * ((upper[17] - upper[16]) + (lower[16] - lower[17])) / 2 / eye),
@@ -341,6 +363,137 @@ def measure(args):
         ("code_linear_hi", best[1]),
         ("code_linear_lo", best[2]),
     ]
+    return impedances, drops, eye, figures
+
+
+def measure(args):
+    vdd = float(args[0])
+    codes = read_codes(args[1])
+    raw = read_states("case%03d.raw", len(states(codes)), state_sources(codes))
+    levels, level_impedances, drops = level_results(raw, vdd)
+    trim_impedances, trim_drops, eye, trim = trim_results(raw, vdd, levels)
+    impedances = level_impedances + trim_impedances
+    figures = [
+        ("impedance_min_ohm", min(impedances)),
+        ("impedance_max_ohm", max(impedances)),
+        ("fet_drop_max_v", max(drops + trim_drops)),
+    ]
+    figures += [("level%d_v" % i, v) for i, v in enumerate(levels)]
+    figures += [("impedance_level%d_ohm" % i, z) for i, z in enumerate(level_impedances)]
+    figures += [("middle_eye_v", eye)] + trim
+    report(figures)
+
+
+# MISMATCH SEEDS
+# The nominal case and every seed run the four levels, each seed at its own codes and
+# with its own draws in seedN/. The seed furthest from 50 ohm then runs the trim states.
+
+def deck_seeds(args):
+    """seedN/dc_PART.sp for each seed given: the DC deck at the seed's codes, flattened
+    with the driver's own draws of the seed."""
+    import mismatch
+    header, netlist, root, vdd, part = args[:5]
+    for seed in [int(value) for value in args[5:]]:
+        folder = pathlib.Path("seed%d" % seed)
+        nominal = folder / ("dc_%s_nominal.sp" % part)
+        nominal.write_text(dc_text([header, netlist, root, str(folder / "codes.txt"), vdd, part]) + "\n")
+        try:
+            lines, draws = mismatch.flatten(nominal, seed, stream=mismatch.STREAMS["driver"])
+        except mismatch.NetlistError as error:
+            raise SystemExit("mismatch: %s" % error)
+        if not draws:
+            raise SystemExit("%s has no transistor" % nominal)
+        (folder / ("dc_%s.sp" % part)).write_text("\n".join(lines) + "\n")
+
+
+MISMATCH_NOTE = re.compile(r"^\* mismatch: seed (\d+), sigma (\S+) mV, (\d+) transistor instances, stream (\d+)$")
+
+
+def seed_sigma(seed, part="levels"):
+    """The sigma that a seed's deck was flattened with, after checking its seed and stream."""
+    path = "seed%d/dc_%s.sp" % (seed, part)
+    try:
+        with open(path) as f:
+            lines = [f.readline().rstrip("\n") for _ in range(2)]
+    except OSError as error:
+        raise SystemExit("cannot read %s: %s" % (path, error))
+    m = MISMATCH_NOTE.match(lines[1])
+    if not m:
+        raise SystemExit("%s is not a deck flattened with mismatch draws" % path)
+    import mismatch
+    if int(m.group(1)) != seed or int(m.group(4)) != mismatch.STREAMS["driver"] or int(m.group(3)) == 0:
+        raise SystemExit("%s holds the draws of seed %s, stream %s" % (path, m.group(1), m.group(4)))
+    return float(m.group(2))
+
+
+def circuit(path):
+    """The lines of a deck ahead of its control block."""
+    with open(path) as f:
+        text = f.read()
+    if "\n.control\n" not in text:
+        raise SystemExit("%s has no control block" % path)
+    return text.split("\n.control\n")[0]
+
+
+def deviation(impedances):
+    return max(abs(z - TARGET_OHM) for z in impedances)
+
+
+def seed_levels(seed, vdd):
+    read_codes("seed%d/codes.txt" % seed)
+    return level_results(read_states("seed%d/case%%03d.raw" % seed, 4), vdd)
+
+
+def worst_seed(seeds, results):
+    """The seed whose level impedances lie furthest from 50 ohm, the lowest on a tie."""
+    return max(range(1, seeds + 1), key=lambda seed: deviation(results[seed][1]))
+
+
+def find_worst(args):
+    vdd, seeds = float(args[0]), int(args[1])
+    results = {seed: seed_levels(seed, vdd) for seed in range(1, seeds + 1)}
+    print(worst_seed(seeds, results))
+
+
+def measure_seeds(args):
+    vdd, seeds, worst = float(args[0]), int(args[1]), int(args[2])
+    if seeds < 1:
+        raise SystemExit("no mismatch seeds")
+    read_codes("codes.txt")
+    levels, nominal_impedances, drops = level_results(read_states("case%03d.raw", 4), vdd)
+    results = {seed: seed_levels(seed, vdd) for seed in range(1, seeds + 1)}
+    if worst_seed(seeds, results) != worst:
+        raise SystemExit("seed %d ran the trim states, but seed %d is the worst" % (worst, worst_seed(seeds, results)))
+    sigmas = {seed_sigma(seed) for seed in range(1, seeds + 1)} | {seed_sigma(worst, "trim")}
+    if len(sigmas) != 1:
+        raise SystemExit("the seeds were drawn with different sigmas: %s" % sorted(sigmas))
+
+    # the trim states must see the same draws and codes as the seed's level states
+    if circuit("seed%d/dc_trim.sp" % worst) != circuit("seed%d/dc_levels.sp" % worst):
+        raise SystemExit("seed %d: the trim deck is not the circuit of its level deck" % worst)
+    codes = read_codes("seed%d/codes.txt" % worst)
+    raw = read_states("seed%d/case%%03d.raw" % worst, len(states(codes)), state_sources(codes))
+    trim_impedances, trim_drops, eye, trim = trim_results(raw, vdd, results[worst][0])
+
+    impedances = nominal_impedances + trim_impedances
+    for seed_result in results.values():
+        impedances += seed_result[1]
+        drops += seed_result[2]
+    figures = [
+        ("impedance_min_ohm", min(impedances)),
+        ("impedance_max_ohm", max(impedances)),
+        ("fet_drop_max_v", max(drops + trim_drops)),
+    ]
+    figures += [("level%d_v" % i, v) for i, v in enumerate(levels)]
+    figures += [("impedance_level%d_ohm" % i, z) for i, z in enumerate(nominal_impedances)]
+    figures += [("middle_eye_v", levels[2] - levels[1])]
+    figures += [("mismatch_seeds", seeds), ("sigma_vth_mv", sigmas.pop()), ("trim_seed", worst),
+                ("trim_seed_middle_eye_v", eye), ("trim_seed_impedance_min_ohm", min(trim_impedances)),
+                ("trim_seed_impedance_max_ohm", max(trim_impedances))] + trim
+    for seed, (seed_level_values, seed_impedances, _) in results.items():
+        figures += [("seed%d_impedance_level%d_ohm" % (seed, i), z) for i, z in enumerate(seed_impedances)]
+        figures += [("seed%d_middle_eye_v" % seed, seed_level_values[2] - seed_level_values[1])]
+    print("trim figures from seed %d, whose level impedances lie furthest from %g ohm" % (worst, TARGET_OHM))
     report(figures)
 
 
@@ -381,4 +534,5 @@ def report(figures):
 
 if __name__ == "__main__":
     {"deck_dc": deck_dc, "deck_sets": deck_sets, "deck_edge": deck_edge, "measure": measure,
+     "deck_seeds": deck_seeds, "worst_seed": find_worst, "measure_seeds": measure_seeds,
      "measure_sets": measure_sets}[sys.argv[1]](sys.argv[2:])

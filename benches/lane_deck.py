@@ -15,7 +15,10 @@ WORD = 8 * UI
 CLOCK_START = 100e-12          # first rising edge of ck0
 CLOCK_EDGE = 20e-12            # 0-100 % of the bench clock edges
 DATA_EDGE = 15e-12
-CHAIN_DELAY = 140e-12          # ck0 to the flip-flops' clock: about 120 ps at tt, 180 ps at ss
+# Word changes are placed for a flip-flop clock 140 ps after ck0. Since ck2g is divided from
+# ck270 the clock comes about 62 ps earlier, which moves every change that much toward the
+# edge after it and leaves about 190 ps of setup.
+CHAIN_DELAY = 140e-12
 PREAMBLE = (0x0F, 0x47)        # the first word of PRBS7, held through the operating point
 PREAMBLE_END = 40e-12
 LEAD_WORDS = 1                 # words sent ahead of each run's checked symbols
@@ -326,8 +329,8 @@ def source_pwl(preamble, bits, first):
 def launch_time(parity):
     """Start of word 0's window, which the flip-flops take on the first rising edge of ck2g.
 
-    Each word changes half a word period before the flip-flops take it. ck2g rises on
-    every other rising edge of ck0, and the dividers' start state says which, as it
+    Each word changes about half a word period before the flip-flops take it. ck2g rises
+    on every other rising edge of ck270, and the dividers' start state says which, as it
     would for the logic, which runs on ck2g.
     """
     return CLOCK_START + parity * WORD / 2 + CHAIN_DELAY - WORD / 2

@@ -10,6 +10,7 @@ TRANSISTOR_TYPES = "mn"
 TWO_NODE_TYPES = "rclvibd"
 FOUR_NODE_TYPES = "eg"
 GLOBAL_NODES = {"0", "gnd"}
+STREAMS = {"replica": None, "driver": 1}
 
 
 class NetlistError(Exception):
@@ -177,10 +178,18 @@ def split_card(words, where):
     return words[0], words[1:count + 1], words[count + 1:]
 
 
+def generator(seed, stream=None):
+    """The normal source of a seed. A stream takes a child of the seed's sequence, as
+    SeedSequence.spawn would, so two benches with the same seed number draw apart."""
+    if stream is None:
+        return numpy.random.default_rng(seed)
+    return numpy.random.default_rng(numpy.random.SeedSequence(seed, spawn_key=(stream,)))
+
+
 class Flattener:
-    def __init__(self, netlist, seed, sigma_v):
+    def __init__(self, netlist, seed, sigma_v, stream=None):
         self.netlist = netlist
-        self.random = numpy.random.default_rng(seed)
+        self.random = generator(seed, stream)
         self.sigma_v = sigma_v
         self.draws = []
 
@@ -232,13 +241,15 @@ class Flattener:
         return out
 
 
-def flatten(deck_path, seed, sigma_mv=SIGMA_MV):
+def flatten(deck_path, seed, sigma_mv=SIGMA_MV, stream=None):
     """Flat deck lines and the (instance, delvtrand) draws, in netlist order."""
     netlist = Netlist(read_deck(deck_path))
-    flattener = Flattener(netlist, seed, sigma_mv * 1e-3)
+    flattener = Flattener(netlist, seed, sigma_mv * 1e-3, stream)
     lines = flattener.deck()
     note = "* mismatch: seed %d, sigma %g mV, %d transistor instances" % (
         seed, sigma_mv, len(flattener.draws))
+    if stream is not None:
+        note += ", stream %d" % stream
     return [lines[0], note] + lines[1:], flattener.draws
 
 
@@ -247,13 +258,15 @@ def main(argv=None):
     parser.add_argument("deck", help="deck whose included cells are flattened with it")
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--sigma-mv", type=float, default=SIGMA_MV)
+    parser.add_argument("--stream", choices=sorted(STREAMS), default="replica",
+                        help="the bench whose draws these are; the replica's are the seed's own")
     parser.add_argument("--output", required=True)
     parser.add_argument("--draws", help="file for the instance draws, one a line")
     args = parser.parse_args(argv)
     if args.seed < 0 or args.sigma_mv < 0:
         raise SystemExit("mismatch: seed and sigma must not be negative")
     try:
-        lines, draws = flatten(args.deck, args.seed, args.sigma_mv)
+        lines, draws = flatten(args.deck, args.seed, args.sigma_mv, STREAMS[args.stream])
     except NetlistError as error:
         raise SystemExit("mismatch: %s" % error)
     if not draws:
@@ -261,7 +274,8 @@ def main(argv=None):
     pathlib.Path(args.output).write_text("\n".join(lines) + "\n")
     if args.draws:
         pathlib.Path(args.draws).write_text("".join("%s %.6e\n" % draw for draw in draws))
-    print("mismatch seed = %d sigma_mv = %g instances = %d" % (args.seed, args.sigma_mv, len(draws)))
+    print("mismatch seed = %d sigma_mv = %g instances = %d stream = %s" % (
+        args.seed, args.sigma_mv, len(draws), args.stream))
 
 
 if __name__ == "__main__":

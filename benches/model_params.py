@@ -651,11 +651,20 @@ def bench_figures(folder, seeds=8):
     return figures + details + cpu_figures(folder)
 
 
-def calibration_figures(folder):
-    """Codes and flags of the chain's calibration run, for the driver bench."""
-    run = read_run(pathlib.Path(folder) / "logic_calibration.log")
-    found, ends, flags = run_figures("cal", run)
-    return [("cal_fine_end_codes", str(ends)), ("cal_search_flags_set", str(flags))] + found + cpu_figures(folder)
+def calibration_figures(folder, seeds=0):
+    """Codes and flags of the chain's calibration runs, nominal and seeds 1 to seeds, for the
+    driver bench. The two counts take in every run."""
+    folder = pathlib.Path(folder)
+    runs = {0: read_run(folder / "logic_calibration.log")}
+    for seed in range(1, seeds + 1):
+        runs[seed] = read_run(folder / f"logic_calibration_seed{seed}.log")
+    ends, flags, details = 0, 0, []
+    for seed, run in runs.items():
+        found, run_ends, run_flags = run_figures(f"cal_seed{seed}" if seed else "cal", run)
+        details += found
+        ends += run_ends
+        flags += run_flags
+    return [("cal_fine_end_codes", str(ends)), ("cal_search_flags_set", str(flags))] + details + cpu_figures(folder)
 
 
 # COMMAND LINE
@@ -694,6 +703,7 @@ def main(argv=None):
     calibration_figures_command = commands.add_parser("calibration-figures",
                                                       help="codes and flags of a chain's calibration run")
     calibration_figures_command.add_argument("folder")
+    calibration_figures_command.add_argument("--seeds", type=int, default=0, help="mismatch seeds calibrated beside the nominal")
     args = parser.parse_args(argv)
 
     try:
@@ -701,7 +711,7 @@ def main(argv=None):
             for name, value in bench_figures(args.folder):
                 print(f"{name} = {value}")
         elif args.command == "calibration-figures":
-            for name, value in calibration_figures(args.folder):
+            for name, value in calibration_figures(args.folder, args.seeds):
                 print(f"{name} = {value}")
         elif args.command == "calibration":
             text = calibration_params(read_replica(args.replica), args.corner, sources=args.source)

@@ -2,20 +2,23 @@
 # usage: bash benches/serializer.sh [normal|flipped]   (or DIV_START=flipped)
 # SERIALIZER_SOLVER=default runs the deck without KLU.
 # SERIALIZER_DJ_ONLY=1 drives the words from sources in place of the kit flip-flops, for dj.tab.
+# The corner parameters qskew (s, c90 and c270 late) and duty (high fraction) distort the clocks.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 start=${1:-${DIV_START:-normal}}
 solver=${SERIALIZER_SOLVER:-klu}
 dj_only=${SERIALIZER_DJ_ONLY:-0}
+skew=${SIGNOFF_QSKEW:-0}
+duty=${SIGNOFF_DUTY:-0.5}
 cd "$SIGNOFF_DIR"
 vdd=$SIGNOFF_VDD
 stim=$root/benches/serializer_stim.py
 
 # DIVIDER START STATE
-# The kit flip-flops are first clocked at about 230 ps, or one 4 GHz cycle later from the flipped
-# state, and then every 500 ps. Word 0 is held until 85 ps after that first edge, so that it is
-# captured exactly once in either state.
+# The kit flip-flops are first clocked at about 170 ps (ck2g divided from ck270), or one 4 GHz
+# cycle later from the flipped state, and then every 500 ps. Word 0 is held until about 150 ps
+# after that first edge, so that it is captured exactly once in either state.
 case $start in
   normal)  div1=0;      div2=0;      first_change=315e-12; stop=1.95e-9 ;;
   flipped) div1=$vdd;   div2=$vdd;   first_change=565e-12; stop=2.2e-9 ;;
@@ -35,11 +38,13 @@ words=2
 first_symbol=88
 python3 "$stim" stim --out words.sp --words $words --start $first_symbol \
   --first-change $first_change --vdd "$vdd"
+clocks=$(python3 "$stim" clocks --skew "$skew" --duty "$duty")
 
 # WORDS WITHOUT THE FLIP-FLOPS
 # The flip-flops' QN outputs change about 450 ps after their D pins (762 ps at tt_25c, 822 ps at
 # ss_100c, 726 ps at ff_0c in the full bench). The sources take the complement of the D waveform
-# 455 ps later, which left the word stage 128 to 169 ps of setup and 331 to 372 ps of hold.
+# 455 ps later. With ck2g divided from ck270 that leaves the word stage about 60 ps less setup
+# than the 128 to 169 ps it had from ck0 (63.5 ps at ff_0c).
 word_shift_ps=455
 word_sources() {
   awk -v vdd="$vdd" -v shift="$word_shift_ps" '
@@ -86,10 +91,7 @@ vload vload 0 {vdd}
 
 * QUADRATURE CLOCKS, 4 GHZ
 * Each phase starts at its steady-state level, so the first cycle is already in quadrature.
-vck0 ck0_src 0 pulse(0 {vdd} 100p 15p 15p 110p 250p)
-vck90 ck90_src 0 pulse({vdd} 0 37.5p 15p 15p 110p 250p)
-vck180 ck180_src 0 pulse({vdd} 0 100p 15p 15p 110p 250p)
-vck270 ck270_src 0 pulse(0 {vdd} 37.5p 15p 15p 110p 250p)
+$clocks
 rck0 ck0_src ck0 {100*rscale}
 rck90 ck90_src ck90 {100*rscale}
 rck180 ck180_src ck180 {100*rscale}
@@ -162,18 +164,39 @@ DECK
 } > deck.sp
 
 TIMEFORMAT='%U %S'
-status=0
-{ time ngspice -b deck.sp > deck.log 2>&1 || status=$?; } 2> cpu.txt
+simulate() {
+  rm -f waves.txt
+  status=0
+  { time ngspice -b "$1" > deck.log 2>&1 || status=$?; } 2>> cpu.txt
+}
+
 # ngspice echoes the last line even after a failed run
-if [ "$status" -ne 0 ] || ! grep -q "^serializer_run_complete" deck.log \
-   || grep -q -i -E "^error|aborted|failed -|timestep too small|could not be simulated" deck.log \
-   || [ ! -s waves.txt ]; then
+failed() {
+  [ "$status" -ne 0 ] || ! grep -q "^serializer_run_complete" deck.log \
+    || grep -q -i -E "^error|aborted|failed -|timestep too small|could not be simulated" deck.log \
+    || [ ! -s waves.txt ]
+}
+
+# A deck that loses its step on a clock edge (seen at ff_0c with the passives at 1.15)
+# runs once more at a 1 ps maximum step, which costs about 60 % more.
+: > cpu.txt
+simulate deck.sp
+if failed && grep -q -i "timestep too small" deck.log; then
+  echo "serializer: timestep too small at a 2 ps maximum step, run again at 1 ps" >&2
+  sed 's/^\.tran 1p \(.*\) 0 2p$/.tran 1p \1 0 1p/' deck.sp > deck_1ps.sp
+  grep -q '^\.tran 1p .* 0 1p$' deck_1ps.sp || { echo "no .tran line to shorten in deck.sp" >&2; exit 1; }
+  simulate deck_1ps.sp
+  echo "max_step_ps = 1"
+else
+  echo "max_step_ps = 2"
+fi
+if failed; then
   grep -i -E "error|aborted|failed|timestep" deck.log | head -5 >&2
   tail -5 deck.log >&2
   exit 1
 fi
 # ngspice's own analysis time is wall-clock time, so the shell's CPU count is printed instead
-awk '{ print "cpu_s = " $1 + $2 }' cpu.txt
+awk '{ total += $1 + $2 } END { print "cpu_s = " total }' cpu.txt
 
 # CHECKS
 python3 "$stim" check --waves waves.txt --vdd "$vdd" --sent $((8 * words)) --start $first_symbol \

@@ -59,6 +59,46 @@ def write_stimulus(path, words, first_change, edge, vdd, start=0):
                 deck.write(f"rd_{stream}{k} dsrc_{stream}{k} dn_{stream}{k} {{100*rscale}}\n")
 
 
+# QUADRATURE CLOCKS
+
+CLOCK_PERIOD = 4 * UI
+CLOCK_EDGE = 15e-12
+# Half-supply rising crossing of each phase at zero skew, and whether it starts high.
+CLOCK_RISE = {"0": (107.5e-12, False), "90": (170e-12, True),
+              "180": (232.5e-12, True), "270": (45e-12, False)}
+
+
+def picoseconds(value):
+    return f"{round(value * 1e12, 3):g}p"
+
+
+def clock_sources(skew=0.0, duty=0.5, edge=CLOCK_EDGE):
+    """Pulse sources of the four phases. c90 and c270 come skew late against c0 and c180,
+    and every phase is high for duty of the period. Rising edges stay on their quarter-rate
+    grid and the falling edges move with the duty cycle."""
+    if not 0.2 <= duty <= 0.8:
+        raise ValueError(f"duty cycle {duty} is outside 0.2 to 0.8")
+    if abs(skew) > UI / 4:
+        raise ValueError(f"quadrature skew {skew} s is beyond a quarter UI")
+    high = duty * CLOCK_PERIOD
+    lines = []
+    for phase, (rise, starts_high) in CLOCK_RISE.items():
+        rise += skew if phase in ("90", "270") else 0.0
+        if starts_high:
+            levels = "{vdd} 0"
+            delay = rise - (CLOCK_PERIOD - high) - edge / 2
+            flat = CLOCK_PERIOD - high - edge
+        else:
+            levels = "0 {vdd}"
+            delay = rise - edge / 2
+            flat = high - edge
+        if delay < 0:
+            raise ValueError(f"ck{phase} would start before time zero")
+        timing = " ".join(picoseconds(x) for x in (delay, edge, edge, flat, CLOCK_PERIOD))
+        lines.append(f"vck{phase} ck{phase}_src 0 pulse({levels} {timing})")
+    return lines
+
+
 # PROBES AND RETIMING STAGES
 
 def probes():
@@ -344,6 +384,9 @@ def main():
     stim.add_argument("--edge", type=float, default=15e-12)
     stim.add_argument("--vdd", type=float, required=True)
     stim.add_argument("--start", type=int, default=0, help="first PRBS7 symbol sent")
+    clocks = sub.add_parser("clocks", help="print the quarter-rate clock sources")
+    clocks.add_argument("--skew", type=float, default=0.0, help="c90 and c270 late by this, in s")
+    clocks.add_argument("--duty", type=float, default=0.5, help="high fraction of every phase")
     sub.add_parser("probes", help="print the vectors for wrdata")
     chk = sub.add_parser("check")
     chk.add_argument("--waves", required=True)
@@ -359,6 +402,9 @@ def main():
     args = parser.parse_args()
     if args.command == "stim":
         write_stimulus(args.out, args.words, args.first_change, args.edge, args.vdd, args.start)
+        return 0
+    if args.command == "clocks":
+        print("\n".join(clock_sources(args.skew, args.duty)))
         return 0
     if args.command == "probes":
         print(" ".join(vector for vector, _ in probes()))

@@ -281,3 +281,141 @@ tt_25c gave a trained RLM of 92.73 % nominal and 92.71 % worst (seed 3), against
 the 95 % of rlm_trained. Training there cycles between c10, c01 of 16, 16 and
 17, 17, because code 17 now switches the largest trim group and moves the middle
 levels by about 20 mV at once.
+
+Bathtub at the slow corner
+--------------------------
+
+``build/model/kahlevel_bathtub --params P --codes C [--symbols S] [--table F]``
+estimates the symbol error rate across each of the three slicers against the
+sampling phase, from the far-pad waveform above with the assumed random jitter
+and noise added. ``make bathtub`` runs the model bench at ss_100c, takes its
+params and its nominal trained codes, prints the widths and writes
+``doc/plots/bathtub_ss.png``. With ``BATHTUB_PARAMS`` and ``BATHTUB_CODES`` it takes
+that pair and runs no bench. No bit is simulated: the rate is computed from the
+Gaussian tails over one PRBS7 period, 127 symbols (254 bits), so it is an estimate
+that holds only as far as the assumed jitter and noise do.
+
+We take the slicers and the sampling instant from the model's own eye measurement
+(PRBS7, third period). Slicer j sits halfway between the mean far-pad levels j and
+j + 1 at that instant, and stays there over the whole sweep. The pattern is repeated
+until the channel has settled, and the period before the last is sampled, so the
+symbols after it are in place. Sample k at phase φ is taken at
+t = kT + t_50 + φ, where t_50 is the 50 % point of F, so φ = 0 is the nominal
+far-pad crossing.
+
+Every crossing n carries its own jitter ε_n of rms σ_t, and the sample its own
+noise of rms σ_v. The crossing n* that can move the sample most within ±10 σ_t
+is shifted exactly, on a grid of 0.02 σ_t. The other crossings are linearised
+through their slopes, which is accurate where their edges are smooth. With
+s = +1 when the symbol lies above slicer j and -1 below it,
+
+.. math::
+
+   \sigma_r^2 = \sigma_v^2 + \sigma_t^2 \sum_{n \ne n^*} \left(\Delta d_n\,F'(t - t_n)\right)^2
+
+.. math::
+
+   P_{jk}(\varphi) = \int \frac{e^{-u^2/2}}{\sqrt{2\pi}}\, Q\!\left(\frac{s\,(V(t; \varepsilon_{n^*} = \sigma_t u) - v_j)}{\sigma_r}\right) du,
+   \qquad R_j(\varphi) = \frac{1}{127} \sum_k P_{jk}(\varphi)
+
+R_j counts errors across slicer j a symbol sent. An error between adjacent levels
+flips one of the two Gray bits, so the bit error rate is about half the sum of the
+three. The width of an eye at a rate is the span
+of phases around the sampling instant where R_j stays below it, with log10 R_j
+interpolated between phases 0.125 ps apart. The worst eye is the narrowest one.
+One sampling clock serves all three slicers, so the program also prints the common
+window, where all three stay below the rate. It can be narrower than the
+narrowest eye when the eyes are offset in phase.
+
+The jitter and noise that the estimate assumes are the params' own:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - contribution
+     - value at ss_100c
+     - source
+   * - random jitter, Gaussian, on every crossing
+     - 0.3 ps rms
+     - assumed, not simulated (``rj_ps_rms``, set in ``benches/model_params.py``)
+   * - voltage noise, Gaussian, far pad differential
+     - 0.5 mV rms
+     - assumed, not simulated (``noise_mv_rms``, set in ``benches/model_params.py``)
+   * - serializer crossing spread over the four 4:1 slots
+     - 0.74 ps peak to peak
+     - ``dj_pp_ps``, serializer bench at ss_100c
+   * - MSB to LSB skew at the decode
+     - 0.35 ps
+     - ``level_delay_ps``, serializer bench at ss_100c
+   * - ISI and the driver edge
+     - over PRBS7
+     - level table, step table and channel step of the same run
+
+The receiver's own noise, jitter and bandwidth, crosstalk, supply noise and patterns
+longer than PRBS7 are not in the estimate. The test in ``tests/test_model_bathtub.py``
+holds the method to known answers on a 20 ps linear edge into a lossless channel.
+An alternating 0/3 pattern with jitter alone gives T - 2R/3 - 2σ_t Q⁻¹(2e-12) for
+the outer eyes (R the edge length, half the symbols see each wall) and
+T - 2σ_t Q⁻¹(1e-12) for the middle one, within 0.02 ps, and twice σ_t closes the
+eye twice as far. Noise alone on the flat part of the eye gives the Q function of
+the margin.
+
+The figures below are model figures from the model bench run that ``make bathtub``
+made at ss_100c (``signoff sim signoff/kahlevel.toml model --corner ss_100c``), on
+the block tables of that run, which are schematic runs. The codes are that run's
+nominal trained codes: zc_o 23, zc_m 23, bp_o 39, bn_o 32, bp_m 31, bn_m 43, c10 11,
+c01 13, ffe 6. The sampling instant sits 0.340 UI after the far-pad crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - eye width, model estimate, ss_100c
+     - lower
+     - middle
+     - upper
+   * - at 1e-12, RJ 0.3 ps rms and noise 0.5 mV rms
+     - 0.558 UI
+     - 0.594 UI
+     - 0.554 UI
+   * - at 1e-6, same
+     - 0.584 UI
+     - 0.621 UI
+     - 0.581 UI
+
+The worst eye is the upper one, 0.554 UI (34.6 ps) wide at 1e-12 and 0.581 UI at
+1e-6. The common window of the three slicers is 0.552 UI at 1e-12. The plot is
+``doc/plots/bathtub_ss.png``.
+
+The estimate moves with the assumed values. The same run's params with other
+values for ``rj_ps_rms`` and ``noise_mv_rms`` gave these widths of the worst eye
+(model, ss_100c, same codes):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - RJ, noise
+     - at 1e-12
+     - at 1e-6
+   * - none (the deterministic eye)
+     - 0.618 UI
+     - 0.618 UI
+   * - 0.3 ps rms, none
+     - 0.555 UI
+     - 0.581 UI
+   * - none, 0.5 mV rms
+     - 0.607 UI
+     - 0.612 UI
+   * - 0.6 ps rms, 1.0 mV rms
+     - 0.491 UI
+     - 0.543 UI
+   * - 1.0 ps rms, 0.5 mV rms
+     - 0.409 UI
+     - 0.494 UI
+
+At the assumed values the random jitter costs about 0.063 UI at 1e-12 and the noise
+about 0.011 UI. An RJ of 1 ps rms would take the worst eye under the 0.45 UI of the
+eye-width row, which the specification holds on the transistor lane without
+random jitter.

@@ -6,13 +6,14 @@ xbuf90 VDD VSS ck90 c90 clkbuf
 xbuf180 VDD VSS ck180 c180 clkbuf
 xbuf270 VDD VSS ck270 c270 clkbuf
 
-* The divider loads c0 and c180 only, so a dummy flop loads c90 and c270 alike.
-xdummy VDD VSS VSS c90 c270 dummy_q dff
+* The divider loads c270 and c90 only, so a dummy flop loads c0 and c180 alike.
+xdummy VDD VSS VSS c0 c180 dummy_q dff
 
 * 2 GHZ AND 1 GHZ DIVIDERS
-* The divider drives ck2g without a buffer, because every stage between c0 and the lanes moves
-* the lane transitions toward the c180 edge that first retimes lanes 0 and 1.
-xdiv1 VDD VSS c0 c180 ck2g ck2gb div2
+* ck2g is divided from c270, not c0. The lanes then change 42 to 129 ps after c270 (ff to ss
+* with doubled wires), between the c180 edge 187.5 ps later and the c270 edge 250 ps later that
+* first retime them. From c0 the slow end crossed the c180 edge.
+xdiv1 VDD VSS c270 c90 ck2g ck2gb div2
 xdiv2 VDD VSS ck2g ck2gb ck1g ck1gb div2
 
 * ROUTING ESTIMATES

@@ -7,9 +7,10 @@ xmux2 VDD VSS w2 w6 ck2g ck2gb lane2 mux2
 xmux3 VDD VSS w3 w7 ck2g ck2gb lane3 mux2
 
 * LANE RETIMING
-* The lanes change 45 (ff) to 90 ps (ss) after c0 rises, so every lane is first retimed 125 or
-* 187.5 ps after c0, well inside its 250 ps of stable time. Lane 0 takes c180 because the main
-* mux4 retimes it on c270, and lane 1 joins it so that every phase carries three flops.
+* The lanes change 42 (ff) to 129 ps (ss, doubled wires) after the c270 edge that clocks the
+* divider, so lanes 0 and 1 are first retimed on c180, 187.5 ps after that edge, and lanes 2 and 3
+* on the next c270. Lane 0 takes c180 because the main mux4 retimes it on c270, and lane 1 joins
+* it so that every phase carries three flops.
 xfirst0 VDD VSS lane0 c180 c0 early0 dff
 xfirst1 VDD VSS lane1 c180 c0 early1 dff
 xfirst2 VDD VSS lane2 c270 c90 early2 dff

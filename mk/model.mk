@@ -12,7 +12,7 @@ MODEL_LIBRARY := $(MODEL_DIR)/libkahlevel_model.a
 MODEL_AMI := $(MODEL_DIR)/ami/kahlevel_tx.so $(MODEL_DIR)/ami/kahlevel_tx.ibs $(MODEL_DIR)/ami/kahlevel_tx.ami
 MODEL_PARAMS := $(addprefix tests/cases/model/,tt.params ss.params ff.params)
 
-.PHONY: model model-test training-trace
+.PHONY: model model-test training-trace bathtub
 
 BUILD_TARGETS += model
 TEST_TARGETS += model-test
@@ -56,3 +56,25 @@ training-trace: deps all
 	signoff sim $(CONFIG) model --corner tt_25c --out $(MODEL_TRACE_RUN)
 	$(PYTHON) model/training_trace.py --log $(MODEL_TRACE_RUN)/spec/model/tt_25c/logic_seed0.log \
 	    --out doc/plots/training_trace.png
+
+# BATHTUB AT SS
+# The model bench at ss, then the bathtub of its nominal trained codes. Give
+# BATHTUB_PARAMS and BATHTUB_CODES to take another pair without the bench.
+# The table stays out of the bench folder, which signoff refuses to reuse with
+# files it did not write.
+BATHTUB_BENCH := $(MODEL_DIR)/bathtub_bench
+BATHTUB_TABLE := $(MODEL_DIR)/bathtub_ss.txt
+BATHTUB_PARAMS ?= $(BATHTUB_BENCH)/spec/model/ss_100c/params.txt
+BATHTUB_CODES ?= $(BATHTUB_BENCH)/spec/model/ss_100c/codes.txt
+
+BUILD_TARGETS += $(MODEL_DIR)/kahlevel_bathtub
+
+$(MODEL_DIR)/kahlevel_bathtub: model/bathtub.cpp $(MODEL_LIBRARY) $(MODEL_HEADERS)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $< $(MODEL_LIBRARY) -o $@
+
+bathtub: deps all
+ifeq ($(origin BATHTUB_PARAMS),file)
+	signoff sim $(CONFIG) model --corner ss_100c --out $(BATHTUB_BENCH)
+endif
+	$(MODEL_DIR)/kahlevel_bathtub --params $(BATHTUB_PARAMS) --codes $(BATHTUB_CODES) --table $(BATHTUB_TABLE)
+	$(PYTHON) model/bathtub_plot.py --table $(BATHTUB_TABLE) --out doc/plots/bathtub_ss.png

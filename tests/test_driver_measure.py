@@ -1,4 +1,5 @@
 import functools
+import re
 import math
 import pathlib
 import subprocess
@@ -163,8 +164,10 @@ def test_dc_deck_sweeps_each_state(tmp_path):
     path = tmp_path / "codes.txt"
     path.write_text(CODES)
     deck = deck_text(driver_dc.deck_dc, path)
-    assert deck.count("dc vterm 0.345 0.355 0.01") == 68
+    # the trim states at code 16 are the level states 2 and 1
+    assert deck.count("dc vterm 0.345 0.355 0.01") == 66
     assert "write case067.raw all" in deck and "write case068.raw" not in deck
+    assert "write case020.raw" not in deck and "write case052.raw" not in deck
     # zc_o = 16 sets only bit 4, zc_m = 17 bits 0 and 4
     assert "vzo4 zo4_s 0 dc 0.7" in deck and "vzo0 zo0_s 0 dc 0" in deck
     assert "vzm0 zm0_s 0 dc 0.7" in deck and "vzm4 zm4_s 0 dc 0.7" in deck and "vzm1 zm1_s 0 dc 0" in deck
@@ -409,6 +412,25 @@ def test_measure_levels_out_of_order(tmp_path, monkeypatch, capsys, level):
     assert_fails(measure, bench, monkeypatch, capsys)
 
 
+@pytest.mark.parametrize("c10, c01, shared", [(16, 16, {20: 2, 52: 1}), (20, 16, {24: 2, 52: 1}),
+                                              (16, 9, {20: 2, 45: 1}), (3, 30, {7: 2, 66: 1})])
+def test_trim_states_at_the_level_codes_run_once(tmp_path, monkeypatch, capsys, c10, c01, shared):
+    codes = CODES.replace("c10 = 16", "c10 = %d" % c10).replace("c01 = 16", "c01 = %d" % c01)
+    bench = write_bench(tmp_path, codes=codes)
+    parsed = driver_dc.read_codes(bench / "codes.txt")
+    sources = driver_dc.state_sources(parsed)
+    assert {number: source for number, source in enumerate(sources) if number != source} == shared
+    for number in shared:
+        (bench / ("case%03d.raw" % number)).unlink()
+    figures = measure(bench, monkeypatch, capsys)
+    assert close(figures["level2_v"], 0.42 + 0.002 * (c10 - 16)) and close(figures["level1_v"], 0.288 - 0.001 * (c01 - 16))
+    assert close(figures["middle_eye_v"], 0.132)
+    deck = deck_text(driver_dc.deck_dc, bench / "codes.txt")
+    assert all("write case%03d.raw" % number not in deck for number in shared)
+    (bench / ("case%03d.raw" % (min(shared) + 1))).unlink()
+    assert_fails(measure, bench, monkeypatch, capsys)
+
+
 def test_measure_missing_case(tmp_path, monkeypatch, capsys):
     bench = write_bench(tmp_path)
     (bench / "case040.raw").unlink()
@@ -441,7 +463,7 @@ def test_measure_missing_point(tmp_path, monkeypatch, capsys, number, old, new):
 
 
 @pytest.mark.parametrize("number, vector", [(30, "v(pad)"), (50, "v(term)"), (67, "v(xdrv.xmiddle.nm_h0)"),
-                                            (20, "v(xdrv.xouter.x0.pm)")])
+                                            (21, "v(xdrv.xouter.x0.pm)")])
 def test_measure_nan(tmp_path, monkeypatch, capsys, number, vector):
     bench = write_bench(tmp_path)
     path = bench / ("case%03d.raw" % number)
@@ -567,3 +589,259 @@ def test_sets_deck_states(tmp_path):
     assert driver_dc.set_codes(driver_dc.read_codes(path), "middle", "up", "mid") == (17, 32, 32)
     assert "xouter_up VDD 0 0 0 0 0 f0 f1 f2 zc_outer_up_0" in deck
     assert "xmiddle_down VDD 0 VDD VDD VDD VDD VDD VDD VDD VDD f0 f1 f2 th0" in deck
+
+
+# DC PARTS
+
+@pytest.mark.parametrize("part, first, last, count", [("all", 0, 67, 66), ("levels", 0, 3, 4), ("trim", 4, 67, 62)])
+def test_dc_deck_parts(tmp_path, part, first, last, count):
+    path = tmp_path / "codes.txt"
+    path.write_text(CODES)
+    import contextlib
+    import io
+    text = io.StringIO()
+    with contextlib.redirect_stdout(text):
+        driver_dc.deck_dc(["header.spice", "cells.spice", "/project", str(path), str(VDD), part])
+    deck = text.getvalue()
+    assert deck.count("dc vterm") == count
+    written = [int(number) for number in re.findall(r"write case(\d+)\.raw", deck)]
+    assert written == [number for number in range(first, last + 1) if number not in (20, 52)]
+    # a part starts from its own first state, so every trim and level source is set in it
+    assert deck.split("dc vterm")[0].count("alter vth") == 5 and "alter vd11 dc = 0" in deck.split("dc vterm")[0]
+
+
+def test_dc_deck_unknown_part(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text(CODES)
+    assert_fails(driver_dc.deck_dc, ["header.spice", "cells.spice", "/project", str(path), str(VDD), "upper"])
+
+
+# MISMATCH SEEDS
+
+SEEDS = 8
+
+
+def seed_note(folder, seed, part="levels", sigma=15.0, stream=1, instances=1958, draw="1.5e-02"):
+    (folder / ("dc_%s.sp" % part)).write_text(
+        "* driver DC bench\n* mismatch: seed %d, sigma %g mV, %d transistor instances, stream %d\n"
+        "n.xdrv.n1 pad d11 0 0 nmos_lvt nfin=1 l=20n delvtrand=%s\n.control\n%s\n.endc\n" %
+        (seed, sigma, instances, stream, draw, "write case000.raw all" if part == "levels" else "write case004.raw all"))
+
+
+def write_seeds(folder, impedance=None, level=None, drops=None, worst=None, notes=None):
+    """Nominal and seed benches; impedance, level and drops take the seed first (0 the nominal)."""
+    impedance = impedance or (lambda seed, *state: 50.0)
+    level = level or (lambda seed, *state: level_model()(*state))
+    drops = drops or {}
+    notes = notes or {}
+    write_bench(folder, level=lambda *state: level(0, *state), impedance=lambda *state: impedance(0, *state),
+                drops=drops.get(0))
+    for seed in range(1, SEEDS + 1):
+        place = folder / ("seed%d" % seed)
+        place.mkdir(exist_ok=True)
+        write_bench(place, level=lambda *state, seed=seed: level(seed, *state),
+                    impedance=lambda *state, seed=seed: impedance(seed, *state), drops=drops.get(seed))
+        seed_note(place, seed, **notes.get(seed, {}))
+        if seed == worst:
+            seed_note(place, seed, "trim", **notes.get(-seed, {}))
+    return folder
+
+
+def measure_seeds(folder, monkeypatch, capsys, worst):
+    monkeypatch.chdir(folder)
+    driver_dc.measure_seeds([str(VDD), str(SEEDS), str(worst)])
+    out = capsys.readouterr().out
+    figures = {}
+    for line in out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return figures, out
+
+
+def find_worst(folder, monkeypatch, capsys):
+    monkeypatch.chdir(folder)
+    driver_dc.find_worst([str(VDD), str(SEEDS)])
+    return int(capsys.readouterr().out)
+
+
+def test_seeds_figures(tmp_path, monkeypatch, capsys):
+    # seed 5 sits 6 ohm high at level 0 and trims 3 mV a code, the other seeds 1 ohm high and 2 mV
+    def impedance(seed, index, upper, lower):
+        if seed == 5:
+            return {(0, 16, 16): 56.0, (2, 31, 16): 44.0}.get((index, upper, lower), 50.0)
+        return 50.0 + (1.0 if seed and index == 3 else 0.0)
+
+    def level(seed, index, upper, lower):
+        if seed == 5:
+            return [0.20, 0.288 - 0.001 * (lower - 16), 0.42 + 0.003 * (upper - 16), 0.50][index]
+        return level_model()(index, upper, lower)
+
+    bench = write_seeds(tmp_path, impedance=impedance, level=level, worst=5)
+    assert find_worst(bench, monkeypatch, capsys) == 5
+    figures, out = measure_seeds(bench, monkeypatch, capsys, 5)
+    assert "trim figures from seed 5" in out
+    expected = {
+        "impedance_min_ohm": 44.0, "impedance_max_ohm": 56.0, "mismatch_seeds": 8, "sigma_vth_mv": 15,
+        "trim_seed": 5, "trim_seed_impedance_min_ohm": 44.0, "trim_seed_impedance_max_ohm": 50.0,
+        "level0_v": 0.20, "level2_v": 0.42, "impedance_level3_ohm": 50.0, "middle_eye_v": 0.132,
+        "trim_up_pct": 100 * (0.045 + 0.015) / 0.132, "trim_down_pct": 100 * (0.048 + 0.016) / 0.132,
+        "trim_step_pct": 100 * 0.002 / 0.132, "trim_seed_middle_eye_v": 0.132,
+        "seed5_impedance_level0_ohm": 56.0, "seed2_impedance_level3_ohm": 51.0, "seed2_impedance_level0_ohm": 50.0,
+        "fet_drop_max_v": 0.04,
+    }
+    for name, value in expected.items():
+        assert close(figures[name], value), name
+    assert sum(name.endswith("_ohm") and name.startswith("seed") for name in figures) == 4 * SEEDS
+
+
+@pytest.mark.parametrize("high, low", [(2, 7), (7, 2)])
+@pytest.mark.parametrize("high_wins", [True, False])
+def test_worst_seed_either_side_and_order(tmp_path, monkeypatch, capsys, high, low, high_wins):
+    # one seed lies above 50 ohm and one below; the larger distance wins, whichever seed number it has
+    above, below = (54.0, 47.0) if high_wins else (53.0, 45.5)
+    table = {high: {(1, 16, 16): above}, low: {(2, 16, 16): below}}
+    bench = write_seeds(tmp_path, impedance=lambda seed, *state: table.get(seed, {}).get(state, 50.2),
+                        worst=high if high_wins else low)
+    worst = find_worst(bench, monkeypatch, capsys)
+    assert worst == (high if high_wins else low)
+    figures, _ = measure_seeds(bench, monkeypatch, capsys, worst)
+    assert close(figures["impedance_min_ohm"], below) and close(figures["impedance_max_ohm"], above)
+    assert figures["trim_seed"] == worst
+
+
+def test_worst_seed_tie_takes_the_lowest(tmp_path, monkeypatch, capsys):
+    table = {3: 47.0, 6: 53.0}
+    bench = write_seeds(tmp_path, impedance=lambda seed, index, *codes: table.get(seed, 50.0) if index == 0 else 50.0)
+    assert find_worst(bench, monkeypatch, capsys) == 3
+
+
+def test_nominal_levels_count(tmp_path, monkeypatch, capsys):
+    # the nominal case is never the trim seed, but its levels bound the impedance
+    bench = write_seeds(tmp_path, impedance=lambda seed, index, *codes: 57.5 if seed == 0 and index == 2 else 50.0,
+                        worst=1)
+    assert find_worst(bench, monkeypatch, capsys) == 1
+    figures, _ = measure_seeds(bench, monkeypatch, capsys, 1)
+    assert close(figures["impedance_max_ohm"], 57.5) and close(figures["impedance_level2_ohm"], 57.5)
+
+
+@pytest.mark.parametrize("seed, point", [(0, 3), (6, 6)])
+def test_seeds_fet_drop(tmp_path, monkeypatch, capsys, seed, point):
+    bench = write_seeds(tmp_path, drops={seed: {point: {"bias_n": 0.095}}}, worst=1)
+    figures, _ = measure_seeds(bench, monkeypatch, capsys, 1)
+    assert close(figures["fet_drop_max_v"], 0.095)
+
+
+def test_seeds_wrong_trim_seed(tmp_path, monkeypatch, capsys):
+    bench = write_seeds(tmp_path, impedance=lambda seed, index, *codes: 52.0 if seed == 4 else 50.0, worst=4)
+    seed_note(bench / "seed2", 2, "trim")
+    assert_fails(measure_seeds, bench, monkeypatch, capsys, 2)
+    measure_seeds(bench, monkeypatch, capsys, 4)
+
+
+@pytest.mark.parametrize("damage", [
+    "no seed folder", "missing level raw", "missing trim raw", "missing codes", "garbled codes", "truncated raw",
+    "no note", "no trim note", "note of another seed", "note of the replica stream", "other sigma", "no instances",
+    "levels out of order", "trim draws differ", "trim deck cut",
+])
+def test_seeds_damaged(tmp_path, monkeypatch, capsys, damage):
+    bench = write_seeds(tmp_path, impedance=lambda seed, index, *codes: 52.0 if seed == 3 else 50.0, worst=3)
+    if damage == "no seed folder":
+        import shutil
+        shutil.rmtree(bench / "seed8")
+    elif damage == "missing level raw":
+        (bench / "seed6" / "case002.raw").unlink()
+    elif damage == "missing trim raw":
+        (bench / "seed3" / "case050.raw").unlink()
+    elif damage == "missing codes":
+        (bench / "seed1" / "codes.txt").unlink()
+    elif damage == "garbled codes":
+        (bench / "seed7" / "codes.txt").write_text(CODES.replace("bn_o = 56", "bn_o = 5 6"))
+    elif damage == "truncated raw":
+        path = bench / "seed4" / "case001.raw"
+        path.write_text(path.read_text()[:-40])
+    elif damage == "no note":
+        (bench / "seed5" / "dc_levels.sp").unlink()
+    elif damage == "no trim note":
+        (bench / "seed3" / "dc_trim.sp").write_text("* driver DC bench\n.include cells.spice\n")
+    elif damage == "note of another seed":
+        seed_note(bench / "seed5", 4)
+    elif damage == "note of the replica stream":
+        (bench / "seed2" / "dc_levels.sp").write_text(
+            "* driver DC bench\n* mismatch: seed 2, sigma 15 mV, 1958 transistor instances\n")
+    elif damage == "other sigma":
+        seed_note(bench / "seed3", 3, "trim", sigma=10.0)
+    elif damage == "no instances":
+        seed_note(bench / "seed8", 8, instances=0)
+    elif damage == "trim draws differ":
+        seed_note(bench / "seed3", 3, "trim", draw="-1.5e-02")
+    elif damage == "trim deck cut":
+        path = bench / "seed3" / "dc_trim.sp"
+        path.write_text(path.read_text().split(".control")[0])
+    else:
+        write_bench(bench / "seed2", level=level_model(upper_nominal=0.25))
+    assert_fails(measure_seeds, bench, monkeypatch, capsys, 3)
+
+
+def test_note_of_a_flattened_deck(tmp_path, monkeypatch):
+    # the note that mismatch.py writes is the one the measurement reads
+    folder = tmp_path / "seed4"
+    folder.mkdir()
+    deck = folder / "dc_levels_nominal.sp"
+    deck.write_text("* driver DC bench\nvg g 0 dc 0.3\nx1 d g unit\n.subckt unit d g\n"
+                    "n1 d g 0 0 nmos_lvt nfin=1 l=20n\n.ends\n.end\n")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "mismatch.py"), str(deck), "--seed", "4",
+                           "--stream", "driver", "--output", str(folder / "dc_levels.sp")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    monkeypatch.chdir(tmp_path)
+    assert driver_dc.seed_sigma(4) == 15.0
+    assert_fails(driver_dc.seed_sigma, 3)
+
+
+def fake_project(folder):
+    """A driver side of one transistor behind the bench's own ports, and an empty pad."""
+    (folder / "lane").mkdir()
+    ports = driver_dc.side_ports().split()
+    (folder / "lane" / "driver_side.sp").write_text(
+        ".subckt driver_side %s\nn1 pad d11 0 0 nmos_lvt nfin=1 l=20n\nn2 pad d00 VDD VDD pmos_lvt nfin=1 l=20n\n.ends\n"
+        % " ".join(ports))
+    (folder / "cells.spice").write_text(".subckt esd_pad vss pad\nc1 pad vss 0.15f\n.ends\n")
+    (folder / "header.spice").write_text("* tt_25c\n.param rscale=1.0\n")
+
+
+def test_seed_decks(tmp_path, monkeypatch):
+    import mismatch
+    fake_project(tmp_path)
+    for seed in (2, 5):
+        (tmp_path / ("seed%d" % seed)).mkdir()
+        (tmp_path / ("seed%d" % seed) / "codes.txt").write_text(CODES.replace("bp_o = 31", "bp_o = %d" % (30 + seed)))
+    monkeypatch.chdir(tmp_path)
+    driver_dc.deck_seeds([str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), str(tmp_path), str(VDD),
+                          "levels", "2", "5"])
+    decks = {seed: (tmp_path / ("seed%d" % seed) / "dc_levels.sp").read_text() for seed in (2, 5)}
+    draws = {}
+    for seed, text in decks.items():
+        assert driver_dc.seed_sigma(seed) == mismatch.SIGMA_MV
+        assert text.count("dc vterm") == 4 and "write case003.raw" in text
+        draws[seed] = re.findall(r"^n\.xdrv\.n1 .*delvtrand=(\S+)$", text, re.M)
+        assert len(draws[seed]) == 1
+    # each seed's codes, and the driver's draws, not the replica's
+    assert "vbpo5 bpo5_s 0 dc 0" in decks[2] and "vbpo5 bpo5_s 0 dc 0.7" in decks[5]
+    assert draws[2] != draws[5]
+    nominal = tmp_path / "seed2" / "dc_levels_nominal.sp"
+    replica = dict(mismatch.flatten(nominal, 2)[1])["n.xdrv.n1"]
+    driver = dict(mismatch.flatten(nominal, 2, stream=mismatch.STREAMS["driver"])[1])["n.xdrv.n1"]
+    assert float(draws[2][0]) == pytest.approx(driver, abs=1e-9) and replica != pytest.approx(driver, abs=1e-6)
+    driver_dc.deck_seeds([str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), str(tmp_path), str(VDD),
+                          "trim", "5"])
+    trim = (tmp_path / "seed5" / "dc_trim.sp").read_text()
+    assert trim.count("dc vterm") == 62 and driver_dc.seed_sigma(5, "trim") == mismatch.SIGMA_MV
+    assert driver_dc.circuit(tmp_path / "seed5" / "dc_trim.sp") == driver_dc.circuit(tmp_path / "seed5" / "dc_levels.sp")
+
+
+def test_seed_decks_without_codes(tmp_path, monkeypatch):
+    fake_project(tmp_path)
+    (tmp_path / "seed1").mkdir()
+    monkeypatch.chdir(tmp_path)
+    assert_fails(driver_dc.deck_seeds, [str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), str(tmp_path),
+                                        str(VDD), "levels", "1"])

@@ -64,6 +64,35 @@ def test_zero_sigma_draws_nothing():
     assert set(draws_of(CASES / "nested.sp", 5, sigma=0.0).values()) == {0.0}
 
 
+# STREAMS
+
+def test_replica_draws_are_the_seed_own():
+    # the replica tables were made with these; a stream must never move them
+    draws = mismatch.flatten(CASES / "nested.sp", 1)[1]
+    assert [name for name, _ in draws] == ["n.xa.nup", "n.xa.xs.ndn", "n.xb.nup", "n.xb.xs.ndn"]
+    assert [value for _, value in draws] == pytest.approx([0.00518376288, 0.0123242722, 0.00495655614, -0.0195473585],
+                                                          rel=1e-8)
+    assert mismatch.flatten(CASES / "nested.sp", 1, stream=None)[1] == draws
+
+
+def test_driver_stream_draws_apart_from_the_replica(tmp_path):
+    driver = mismatch.STREAMS["driver"]
+    first = mismatch.flatten(CASES / "nested.sp", 1, stream=driver)[1]
+    assert first == mismatch.flatten(CASES / "nested.sp", 1, stream=driver)[1]
+    assert [value for _, value in first] == pytest.approx([0.0372852032, 0.0165891643, -0.0188361822, 0.00704285958],
+                                                          rel=1e-8)
+    deck = many_instances(tmp_path, 4000)
+    replica = {seed: numpy.array(list(draws_of(deck, seed).values())) for seed in range(1, 9)}
+    for seed in range(1, 9):
+        values = numpy.array([value for _, value in mismatch.flatten(deck, seed, stream=driver)[1]])
+        assert abs(values.std(ddof=1) - 0.015) < 3 * 0.015 / math.sqrt(2 * len(values))
+        # no seed's driver stream repeats a replica sequence, shifted or not
+        for other in replica.values():
+            assert not numpy.isin(values[:20], other).any()
+        correlation = numpy.corrcoef(values, replica[seed])[0, 1]
+        assert abs(correlation) < 4 / math.sqrt(len(values))
+
+
 # FLATTENING
 
 def test_flat_names_follow_the_hierarchy():
@@ -123,6 +152,22 @@ def test_command_records_its_sigma(tmp_path):
     bad = subprocess.run([sys.executable, str(ROOT / "benches" / "mismatch.py"), str(tmp_path / "none.sp"),
                           "--seed", "2", "--output", str(out)], capture_output=True, text=True)
     assert bad.returncode != 0
+
+
+def test_command_takes_the_driver_stream(tmp_path):
+    def run(*extra):
+        return subprocess.run([sys.executable, str(ROOT / "benches" / "mismatch.py"), str(CASES / "nested.sp"),
+                               "--seed", "1", "--output", str(tmp_path / "flat.sp"),
+                               "--draws", str(tmp_path / "draws.txt")] + list(extra), capture_output=True, text=True)
+    assert run().returncode == 0
+    replica = (tmp_path / "draws.txt").read_text()
+    done = run("--stream", "driver")
+    assert done.returncode == 0 and "stream = driver" in done.stdout
+    assert "stream 1" in (tmp_path / "flat.sp").read_text().splitlines()[1]
+    driver = dict(line.split() for line in (tmp_path / "draws.txt").read_text().splitlines())
+    assert float(driver["n.xa.nup"]) == pytest.approx(0.0372852, abs=1e-9)
+    assert (tmp_path / "draws.txt").read_text() != replica
+    assert run("--stream", "lane").returncode != 0
 
 
 # THE KIT'S MODEL

@@ -259,6 +259,44 @@ def test_calibration_figures(tmp_path):
         mp.calibration_figures(tmp_path)
 
 
+@pytest.mark.parametrize("seed", [0, 3, 8])
+def test_calibration_figures_of_the_seeds(tmp_path, seed):
+    good = (CASES / "run_tt.log").read_text()
+    for k in range(9):
+        text = good.replace("code zc_m = 15", f"code zc_m = {20 + k}") if k else good
+        if k == seed:
+            text = text.replace("code bn_o = 38", "code bn_o = 0").replace("flag bn_o_low = 0", "flag bn_o_low = 1")
+        (tmp_path / (f"logic_calibration_seed{k}.log" if k else "logic_calibration.log")).write_text(text)
+    nominal = dict(mp.calibration_figures(tmp_path))
+    figures = dict(mp.calibration_figures(tmp_path, 8))
+    assert figures["cal_fine_end_codes"] == "1" and figures["cal_search_flags_set"] == "1"
+    assert nominal["cal_fine_end_codes"] == ("1" if seed == 0 else "0")
+    assert not any(name.startswith("cal_seed") for name in nominal)
+    assert all(figures[name] == value for name, value in nominal.items() if not name.startswith("cal_fine_end")
+               and not name.startswith("cal_search"))
+    assert figures["cal_seed5_zc_m"] == "25" and figures["cal_seed8_zc_m"] == "28" and figures["cal_zc_m"] == "15"
+    prefix = f"cal_seed{seed}" if seed else "cal"
+    assert figures[f"{prefix}_bn_o"] == "0" and figures[f"{prefix}_flag_bn_o_low"] == "1"
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "empty"])
+def test_calibration_figures_bad_seed_log(tmp_path, damage):
+    good = (CASES / "run_tt.log").read_text()
+    for name in ["logic_calibration.log"] + [f"logic_calibration_seed{k}.log" for k in range(1, 9)]:
+        (tmp_path / name).write_text(good)
+    path = tmp_path / "logic_calibration_seed6.log"
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_text("" if damage == "empty" else good.replace("code zc_o = 15", "code zc_o = fifteen"))
+    assert dict(mp.calibration_figures(tmp_path))["cal_zc_o"] == "15"
+    with pytest.raises(mp.TableError):
+        mp.calibration_figures(tmp_path, 8)
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "model_params.py"), "calibration-figures",
+                          str(tmp_path), "--seeds", "8"], capture_output=True, text=True)
+    assert run.returncode != 0 and "cal_fine_end_codes" not in run.stdout
+
+
 # CHANNEL
 
 def test_channel_step_delay_and_gain(tmp_path):

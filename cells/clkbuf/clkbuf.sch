@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 C {sym/pfet.sym} 0 0 0 0 {name=Ni1p model=pmos_lvt nfin=4 l=20n}
-T {3/4 fins: FO3 into the output stage, light load on the source} -20 40 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 260 0 0 0 {name=Ni1n model=nmos_lvt nfin=3 l=20n}
-T {3/4 fins: FO3 into the output stage, light load on the source} 240 40 0 0 0.15 0.15 {}
+T {4/4 fins: FO3 into the output stage, light load on the source} -20 40 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 260 0 0 0 {name=Ni1n model=nmos_lvt nfin=4 l=20n}
+T {4 fins as the pmos: the threshold near VDD/2 keeps 50% duty} 240 40 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 520 0 0 0 {name=Ni2p model=pmos_lvt nfin=12 l=20n}
 T {10/12 fins: about 80 fins of clock gates and wire at 10 ps} 500 40 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 780 0 0 0 {name=Ni2n model=nmos_lvt nfin=10 l=20n}

@@ -1,0 +1,131 @@
+import os
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# STUB BLOCK RUNS
+# Each stub notes its call in calls.txt and writes what the chain needs of it.
+REPLICA = """#!/bin/bash
+echo "replica $2" >> "$CALLS"
+mkdir -p "$1"
+if [ "$2" = seeds ]; then echo "seed 8 cmp_offset_v 0" >> "$1/replica.tab"; else printf "vdd 0.7\\nsigma_vth_mv 15\\n" > "$1/replica.tab"; fi
+"""
+SERIALIZER = """#!/bin/bash
+echo serializer >> "$CALLS"
+echo dj > "$SIGNOFF_DIR/dj.tab"
+"""
+DRIVER_TABLES = """#!/bin/bash
+echo driver_tables >> "$CALLS"
+mkdir -p "$1"
+echo "codes 1" > "$1/levels.tab"
+echo step > "$1/step.tab"
+"""
+MODEL_PARAMS = """import pathlib, sys
+args = sys.argv[1:]
+if args[0] == "result":
+    for name in ["zc_o", "zc_m", "bp_o", "bn_o", "bp_m", "bn_m", "c10", "c01", "ffe"]:
+        print("code %s = %d" % (name, 7 if "seed3" in args[1] else 16))
+else:
+    pathlib.Path(args[args.index("--out") + 1]).write_text(args[0] + "\\n")
+"""
+LOGIC = """#!/bin/bash
+echo "logic $*" >> "$CALLS"
+"""
+
+
+@pytest.fixture
+def project(tmp_path):
+    root = tmp_path / "project"
+    for folder in ("benches", "lane", "channel"):
+        (root / folder).mkdir(parents=True)
+    (root / "lane" / "slice.sp").write_text("* slice\n")
+    (root / "channel" / "channel.sp").write_text("* channel\n")
+    shutil.copy(ROOT / "benches" / "chain.sh", root / "benches" / "chain.sh")
+    for name, text in [("replica_tables.sh", REPLICA), ("serializer.sh", SERIALIZER),
+                       ("driver_tables.sh", DRIVER_TABLES), ("model_params.py", MODEL_PARAMS)]:
+        (root / "benches" / name).write_text(text)
+    bench = root / "build" / "logic" / "logic_bench"
+    bench.parent.mkdir(parents=True)
+    bench.write_text(LOGIC)
+    bench.chmod(0o755)
+    (tmp_path / "header.spice").write_text("* tt_25c\n.temp 25\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    return tmp_path
+
+
+def chain(project, folder, *stages, netlist="cells.spice"):
+    env = dict(os.environ, CALLS=str(project / "calls.txt"), SIGNOFF_DIR=str(project / folder),
+               SIGNOFF_HEADER=str(project / "header.spice"), SIGNOFF_NETLIST=str(project / netlist),
+               SIGNOFF_CORNER="tt_25c")
+    env.pop("CHAIN_TABLES", None)
+    env.pop("LOGIC_BENCH", None)
+    (project / folder).mkdir(parents=True, exist_ok=True)
+    return subprocess.run(["bash", str(project / "project" / "benches" / "chain.sh"), str(project / folder), *stages],
+                          env=env, capture_output=True, text=True)
+
+
+def calls(project):
+    path = project / "calls.txt"
+    return path.read_text().splitlines() if path.exists() else []
+
+
+def test_second_bench_of_a_run_copies_the_stages(project):
+    first = chain(project, "out/spec/model/tt_25c", "nominal")
+    assert first.returncode == 0, first.stderr
+    assert calls(project).count("replica nominal") == 1
+    assert calls(project).count("serializer") == 1
+    second = chain(project, "out/spec/lane/tt_25c", "nominal")
+    assert second.returncode == 0, second.stderr
+    assert calls(project).count("replica nominal") == 1
+    assert calls(project).count("serializer") == 1
+    assert "copied from" in second.stderr
+    lane = project / "out/spec/lane/tt_25c"
+    assert (lane / "codes.txt").read_text() == (project / "out/spec/model/tt_25c/codes.txt").read_text()
+    assert (lane / "tables" / "dj.tab").exists()
+    assert "replica 0.0" in (lane / "cpu.txt").read_text()
+
+
+def test_other_netlist_runs_again(project):
+    assert chain(project, "out/spec/model/tt_25c", "calibration").returncode == 0
+    (project / "patched.spice").write_text("* cells, one unit fewer\n")
+    result = chain(project, "out/spec/driver/tt_25c", "calibration", netlist="patched.spice")
+    assert result.returncode == 0, result.stderr
+    assert calls(project).count("replica nominal") == 2
+
+
+def test_changed_bench_script_runs_again(project):
+    assert chain(project, "out/spec/model/tt_25c", "calibration").returncode == 0
+    (project / "project" / "lane" / "slice.sp").write_text("* slice, retimed\n")
+    assert chain(project, "out/spec/driver/tt_25c", "calibration").returncode == 0
+    assert calls(project).count("replica nominal") == 2
+
+
+def test_no_cache_outside_a_run(project):
+    assert chain(project, "dev/a", "calibration").returncode == 0
+    assert chain(project, "dev/b", "calibration").returncode == 0
+    assert calls(project).count("replica nominal") == 2
+    assert not (project / "chain-cache").exists()
+
+
+def test_seed_tables_shared_across_stage_orders(project):
+    model = chain(project, "out/spec/model/tt_25c", "nominal", "seeds")
+    assert model.returncode == 0, model.stderr
+    driver = chain(project, "out/spec/driver/tt_25c", "calibration", "calseeds")
+    assert driver.returncode == 0, driver.stderr
+    assert calls(project).count("replica seeds") == 1
+    folder = project / "out/spec/driver/tt_25c"
+    assert "seed 8" in (folder / "tables" / "replica.tab").read_text()
+    assert "zc_o = 7" in (folder / "codes_seed3.txt").read_text()
+    assert "zc_o = 16" in (folder / "codes_seed4.txt").read_text()
+    assert sum(line.startswith("logic") and "+seed=5" in line for line in calls(project)) == 2
+
+
+def test_failed_stage_leaves_no_entry(project):
+    (project / "project" / "benches" / "serializer.sh").write_text("#!/bin/bash\nexit 3\n")
+    assert chain(project, "out/spec/model/tt_25c", "nominal").returncode != 0
+    assert chain(project, "out/spec/lane/tt_25c", "nominal").returncode != 0
+    assert calls(project).count("replica nominal") == 1

@@ -60,3 +60,5 @@ Serializer bench (schematic, transistors), one run a corner, with the slice's 8 
 | CPU time of the run (s) | 124.6 | 122.0 | 120.6 |
 
 The flop-to-flop margins stay within 3 ps of each other over the corners, because launch and capture are both quarter-rate edges. Only the first stage moves with the corner (41 ps between ss and ff), and its worst case (37 ps of setup at ss) is on lanes 0 and 1. A tt run from the flipped divider state gave the same margins, no error and four more UI of latency (180.6 CPU s for its 2.2 ns). The lane itself has not been rerun with this change.
+
+The divider has since moved from c0 to c270 (serializer-wire-retiming), so the lanes now change after c270 and the first-stage margins above are those of the c0 divider.
