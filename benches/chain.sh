@@ -48,8 +48,8 @@ need() {
 # STAGE CACHE
 # The lane, model and driver benches of one sign-off run calibrate on the same tables
 # at a corner. A chain under a run's spec folder keeps what each stage leaves behind in
-# the run's chain-cache folder, keyed by the corner's header, the netlists, the logic
-# bench, the bench scripts and the stages before it, and a later chain with the same
+# the run's chain-cache folder, keyed by the corner's header, the cells that the stage
+# simulates, the logic bench, the bench scripts and the stages before it, and a later chain with the same
 # key takes a copy in place of the block runs. The folder goes with the run, so nothing carries over to the
 # next one. A chain given other tables or another logic bench takes no copy.
 cache=
@@ -60,9 +60,15 @@ if [ -z "${CHAIN_TABLES:-}" ] && [ -z "${LOGIC_BENCH:-}" ] && [[ ${SIGNOFF_DIR:-
     [ -f "$bench" ] || fail "$bench is missing: run make all"
     cache=${SIGNOFF_DIR%/spec/*}/chain-cache
     mkdir -p "$cache"
-    base_key=$( { cat "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$bench"
-                  find "$root/lane" "$root/channel" "$root/benches" -maxdepth 1 -type f \
-                      \( -name '*.sp' -o -name '*.py' -o -name '*.sh' \) | sort | xargs cat; } | sha256sum | cut -c1-16)
+    # The benches' netlists hold different sets of cells, so the replica's stages key on
+    # the cells that its decks reach, and the others on every cell.
+    replica_cells=$("$python" "$root/benches/netlist_key.py" "$SIGNOFF_NETLIST" replica comparator esd_pad) ||
+        fail "cannot key the replica's cells in $SIGNOFF_NETLIST"
+    all_cells=$("$python" "$root/benches/netlist_key.py" "$SIGNOFF_NETLIST") ||
+        fail "cannot key the cells in $SIGNOFF_NETLIST"
+    sources=$( { cat "$SIGNOFF_HEADER" "$bench"
+                 find "$root/lane" "$root/channel" "$root/benches" -maxdepth 1 -type f \
+                     \( -name '*.sp' -o -name '*.py' -o -name '*.sh' \) | sort | xargs cat; } | sha256sum | cut -c1-16)
 fi
 sequence=
 PRODUCTS="tables calibration_params.txt params.txt codes.txt codes_seed*.txt logic_*.log result_*.txt"
@@ -98,13 +104,17 @@ measured() {
 # A stage runs at most once a key: a second chain waits on the lock and then copies.
 # keyed KEY PRODUCTS STAGE COMMAND...
 keyed() {
-    local key=$1 products=$2 stage=$3 entry lock
+    local key=$1 products=$2 stage=$3 entry lock cells
     shift 2
     if [ -z "$cache" ]; then
         measured "$@"
         return
     fi
-    entry=$cache/$(echo "$base_key $key" | sha256sum | cut -c1-16)
+    case $stage in
+        replica|calibrate|replica_seeds|calibration_seeds) cells=$replica_cells ;;
+        *) cells=$all_cells ;;
+    esac
+    entry=$cache/$(echo "$sources $cells $key" | sha256sum | cut -c1-16)
     exec {lock}> "$entry.lock"
     flock "$lock"
     if [ -f "$entry/done" ]; then

@@ -404,8 +404,9 @@ def circuit(args, part):
     lines += ["xline txp txn outp outn channel", "xmzm outp outn mzm_load", ""]
 
     # Clocked CMOS stages leave nodes that only gates and off devices touch, which
-    # float in the operating point; 1 Gohm to ground pins them and is 300 ns on 0.3 fF.
-    lines.append(".option rshunt=1e9")
+    # float in the operating point; 100 Mohm to ground pins them and is 30 ns on 0.3 fF.
+    # With 1 Gohm the operating point at ss_100c ended in NaN under KLU.
+    lines.append(".option rshunt=1e8")
     lines.append(".options klu")
     # The trapezoidal rule stopped ff_0c runs with "timestep too small" at the lane's step.
     # Gear's rule runs through, and its crossings lag by about 1.6 ps, all alike.

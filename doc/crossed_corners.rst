@@ -63,213 +63,188 @@ and ``SIGNOFF_DUTY`` (the high fraction of every phase at its source). Without t
 the bench writes the same deck as before. The duty cycle moves the falling edges and
 keeps the rising edges on their quarter-rate grid.
 
-The runs below were made on the tree of commit 9c3ff5b with the serializer bench's
-clock parameters added. Every run's header carried its overrides.
+The runs below were made with ``make -j2 crossed`` on the tree of the commit that
+added this page, after ck2g was divided from c270 and the first inverter of clkbuf
+was rebalanced (notes ``serializer-wire-retiming`` and ``serializer-decode-skew``),
+and with the driver bench's eight mismatch seeds. Two runs were repeated with
+``benches/crossed.sh run`` after the mends described under Findings. The model bench
+runs (``make crossed-model``) were made before those changes, on the previous
+clocking. Every run's header carried its overrides.
 
 Results
 -------
 
-Slow and cold (ss_100c, 0 °C)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Schematic benches, one run each. Figures are the worst that the bench printed; the
+driver's rows take the nominal case and the eight seeds.
 
-=============  ======================  ============  ==========  ===============
-bench          row                     result        figure      limit
-=============  ======================  ============  ==========  ===============
-serializer     serializer_main_order   met           0           at most 0
-serializer     serializer_post_order   met           0           at most 0
-serializer     serializer_setup        met           43.0 ps     at least 15 ps
-serializer     serializer_hold         met           57.1 ps     at least 15 ps
-driver         impedance_low           met           50.65 Ω     at least 45 Ω
-driver         impedance_high          met           51.01 Ω     at most 55 Ω
-driver         trim_range_up           met           39.7 %      at least 25 %
-driver         trim_range_down         met           42.4 %      at least 25 %
-driver         calibration_end_codes   met           0           at most 0
-driver         rlm_linear (stretch)    met           99.56 %     at least 95 %
-calibration    calibration_settle      not measured  (6.71 ns)   at most 16 ns
-calibration    calibration_window      not measured  (0)         at most 0
-calibration    calibration_reach       not measured  (0)         at most 0
-calibration    calibration_idle        not measured  (0.37 uA)   at most 100 uA
-=============  ======================  ============  ==========  ===============
+.. list-table::
+   :header-rows: 1
 
-The calibration bench stopped before its end, so signoff judged none of its rows. The
-figures in parentheses are those it had printed before it stopped.
+   * - row (limit)
+     - slow and cold
+     - fast, hot, low supply
+     - passives vs slow
+     - passives vs fast
+     - clocks skewed
+   * - serializer_main_order, post_order (0)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - serializer_setup (at least 15 ps)
+     - 64.3 ps
+     - 64.5 ps
+     - 66.1 ps
+     - 62.7 ps
+     - 70.6 ps
+   * - serializer_hold (at least 15 ps)
+     - 56.5 ps
+     - 50.0 ps
+     - 55.8 ps
+     - 47.1 ps
+     - 49.9 ps
+   * - impedance_low (at least 45 ohm)
+     - 50.54 ohm
+     - 50.20 ohm
+     - 51.35 ohm
+     - 49.97 ohm
+     - 
+   * - impedance_high (at most 55 ohm)
+     - 51.09 ohm
+     - 51.07 ohm
+     - 52.47 ohm
+     - 50.38 ohm
+     - 
+   * - trim_range_up, down (at least 25 %)
+     - 39.6, 42.3 %
+     - 54.5, 58.3 %
+     - 49.7, 53.2 %
+     - 43.0, 45.8 %
+     - 
+   * - calibration_end_codes (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 
+   * - driver_seeds, driver_sigma (8, 15 mV)
+     - 8, 15 mV
+     - 8, 15 mV
+     - 8, 15 mV
+     - 8, 15 mV
+     - 
+   * - rlm_linear, stretch (at least 95 %)
+     - 99.61 %
+     - 99.49 %
+     - 99.66 %
+     - 99.38 %
+     - 
+   * - calibration_settle (at most 16 ns)
+     - not measured
+     - 3.45 ns
+     - 3.85 ns
+     - 4.91 ns
+     - 
+   * - calibration_window, reach (0)
+     - not measured
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 
+   * - calibration_idle (at most 100 uA)
+     - not measured
+     - 54.5 uA
+     - 31.4 uA
+     - 0.75 uA
+     - 
+   * - rlm_trained, model (at least 95 %)
+     - 99.43 %
+     - 98.83 %
+     - 
+     - 
+     - 
 
-Fast and hot at low supply (ff_0c, 100 °C, 0.665 V)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-=============  ======================  ============  ==========  ===============
-bench          row                     result        figure      limit
-=============  ======================  ============  ==========  ===============
-serializer     serializer_main_order   met           0           at most 0
-serializer     serializer_post_order   met           0           at most 0
-serializer     serializer_setup        met           66.4 ps     at least 15 ps
-serializer     serializer_hold         met           57.7 ps     at least 15 ps
-driver         impedance_low           met           50.27 Ω     at least 45 Ω
-driver         impedance_high          met           50.90 Ω     at most 55 Ω
-driver         trim_range_up           met           54.3 %      at least 25 %
-driver         trim_range_down         met           58.0 %      at least 25 %
-driver         calibration_end_codes   met           0           at most 0
-driver         rlm_linear (stretch)    met           99.40 %     at least 95 %
-calibration    calibration_settle      met           3.45 ns     at most 16 ns
-calibration    calibration_window      met           0           at most 0
-calibration    calibration_reach       met           0           at most 0
-calibration    calibration_idle        met           54.5 uA     at most 100 uA
-=============  ======================  ============  ==========  ===============
-
-Passives against slow transistors (ss_100c, rscale = cscale = 0.85)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-=============  ======================  ============  ==========  ===============
-bench          row                     result        figure      limit
-=============  ======================  ============  ==========  ===============
-serializer     serializer_main_order   met           0           at most 0
-serializer     serializer_post_order   met           0           at most 0
-serializer     serializer_setup        met           48.2 ps     at least 15 ps
-serializer     serializer_hold         met           56.1 ps     at least 15 ps
-driver         impedance_low           met           51.37 Ω     at least 45 Ω
-driver         impedance_high          met           52.38 Ω     at most 55 Ω
-driver         trim_range_up           met           49.6 %      at least 25 %
-driver         trim_range_down         met           53.0 %      at least 25 %
-driver         calibration_end_codes   met           0           at most 0
-driver         rlm_linear (stretch)    met           99.79 %     at least 95 %
-calibration    calibration_settle      met           3.85 ns     at most 16 ns
-calibration    calibration_window      met           0           at most 0
-calibration    calibration_reach       met           0           at most 0
-calibration    calibration_idle        met           31.4 uA     at most 100 uA
-=============  ======================  ============  ==========  ===============
-
-Passives against fast transistors (ff_0c, rscale = cscale = 1.15)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-=============  ======================  ============  ==========  ===============
-bench          row                     result        figure      limit
-=============  ======================  ============  ==========  ===============
-serializer     serializer_main_order   met           0           at most 0
-serializer     serializer_post_order   met           0           at most 0
-serializer     serializer_setup        met           64.6 ps     at least 15 ps
-serializer     serializer_hold         met           58.6 ps     at least 15 ps
-driver         impedance_low           met           50.10 Ω     at least 45 Ω
-driver         impedance_high          met           50.31 Ω     at most 55 Ω
-driver         trim_range_up           met           42.9 %      at least 25 %
-driver         trim_range_down         met           45.7 %      at least 25 %
-driver         calibration_end_codes   met           0           at most 0
-driver         rlm_linear (stretch)    met           99.48 %     at least 95 %
-calibration    calibration_settle      met           4.91 ns     at most 16 ns
-calibration    calibration_window      met           0           at most 0
-calibration    calibration_reach       met           0           at most 0
-calibration    calibration_idle        met           0.75 uA     at most 100 uA
-=============  ======================  ============  ==========  ===============
-
-Clocks skewed at slow (ss_100c, 3 ps quadrature skew, 48 % duty)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-=============  ======================  ============  ==========  ===============
-bench          row                     result        figure      limit
-=============  ======================  ============  ==========  ===============
-serializer     serializer_main_order   met           0           at most 0
-serializer     serializer_post_order   met           0           at most 0
-serializer     serializer_setup        met           42.7 ps     at least 15 ps
-serializer     serializer_hold         met           48.5 ps     at least 15 ps
-=============  ======================  ============  ==========  ===============
-
-Model bench
-~~~~~~~~~~~
-
-The model bench calibrates and trains on tables that its own block runs make at the
-crossing, so its figures are model figures on schematic tables.
-
-==========================  ===========  ======  =======  ==============
-crossing                    row          result  figure   limit
-==========================  ===========  ======  =======  ==============
-slow and cold               rlm_trained  met     99.43 %  at least 95 %
-slow and cold               model_seeds  met     8        at least 8
-slow and cold               model_sigma  met     15 mV    at least 15 mV
-fast and hot at low supply  rlm_trained  met     98.83 %  at least 95 %
-fast and hot at low supply  model_seeds  met     8        at least 8
-fast and hot at low supply  model_sigma  met     15 mV    at least 15 mV
-==========================  ===========  ======  =======  ==============
-
-The worst seed was seed 2 at slow and cold and seed 4 at fast and hot. No search ended
-at a range end in either run, and the IBIS-AMI model gave 99.61 % and 98.28 % optical
-RLM at the nominal trained codes.
-
-Pending rows
-~~~~~~~~~~~~
-
-The driver bench also holds driver_seeds and driver_sigma. It runs the nominal case
-only at this commit, so both were not measured at any crossing, as at the locked
-corners, where they stand in the pending list.
-
-Figures beside the rows
-~~~~~~~~~~~~~~~~~~~~~~~
+Every row was met where it was measured. At slow and cold the calibration bench
+stopped before its end, so signoff judged none of its rows there; the figures it had
+printed before the stop were inside their limits (settling 6.71 ns, no wrong window
+decision, every path crossing, 0.37 uA idle).
 
 These figures are held to no row, but each has a budget or a design target.
 
-============================  ==============  =====================  ================  ================  ==============
-figure                        slow and cold   fast, hot, low supply  passives vs slow  passives vs fast  clocks skewed
-============================  ==============  =====================  ================  ================  ==============
-decode MSB to LSB skew        0.61 ps         1.57 ps                2.44 ps           0.39 ps           7.31 ps
-output crossing spread (p-p)  0.65 ps         1.62 ps                2.47 ps           0.48 ps           10.4 ps
-duty cycle at c0..c270        49.7 to 49.9 %  49.7 to 49.8 %         49.5 to 49.7 %    49.9 to 50.0 %    47.4 to 47.7 %
-pre-driver edge (20-80 %)     7.32 ps         6.38 ps                8.30 ps           5.62 ps
-largest driver FET drop       77 mV           102 mV                 113 mV            76 mV
-coarse codes zc_o, zc_m       22, 21          11, 10                 14, 14            19, 18
-============================  ==============  =====================  ================  ================  ==============
+.. list-table::
+   :header-rows: 1
 
-Serializer with the centred clock buffer
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-After the runs above, the first inverter of clkbuf got a 4-fin nmos and ck2g is now
-divided from c270 (notes ``serializer-decode-skew`` and ``serializer-wire-retiming``).
-We ran the serializer crossings again on that clocking with ``benches/crossed.sh run``
-into a separate folder. The rows are the same four as above.
-
-==========================  ============  ======  ======  ===========  ========  ======
-crossing                    rows          setup   hold    decode skew  spread    CPU s
-==========================  ============  ======  ======  ===========  ========  ======
-slow and cold               all met       64.3    56.5    1.78         2.18      93
-fast and hot at low supply  all met       64.5    50.0    0.47         0.78      92
-passives vs slow            all met       66.1    55.8    0.31         0.67      85
-passives vs fast            not measured                                         33
-clocks skewed               all met       70.6    49.9    5.12         8.14      107
-==========================  ============  ======  ======  ===========  ========  ======
-
-Margins, skew and spread are in ps. At passives against fast transistors the bench
-stopped at 380 ps with "timestep too small" on ck0. The same deck run by hand with a
-1 ps maximum step gave 0 errors on both paths, 62.7 ps of setup and 47.1 ps of hold
-(``doc/notes/crossed-serializer-timestep.md``).
+   * - figure
+     - slow and cold
+     - fast, hot, low supply
+     - passives vs slow
+     - passives vs fast
+     - clocks skewed
+   * - decode MSB to LSB skew (2 ps budget)
+     - 1.78 ps
+     - 0.47 ps
+     - 0.31 ps
+     - 1.54 ps
+     - 5.12 ps
+   * - main output crossings, peak to peak
+     - 2.18 ps
+     - 0.78 ps
+     - 0.67 ps
+     - 1.79 ps
+     - 8.14 ps
+   * - phase duty cycle at the mux4s
+     - 50.5 to 50.7 %
+     - 50.4 to 50.6 %
+     - 50.3 to 50.5 %
+     - 50.5 to 50.7 %
+     - 48.3 to 48.5 %
+   * - pre-driver edge, 20-80 % (10 ps budget)
+     - 7.32 ps
+     - 6.38 ps
+     - 8.30 ps
+     - 5.62 ps
+     - 
+   * - largest driver FET drop, nominal and seeds (0.1 V target)
+     - 103 mV
+     - 105 mV
+     - 144 mV
+     - 77 mV
+     - 
+   * - coarse codes zc_o, zc_m, nominal
+     - 22, 21
+     - 11, 10
+     - 14, 14
+     - 19, 18
+     - 
 
 Runs
 ----
 
-Each run is one ``signoff sim`` of one bench. The CPU seconds are those of the whole
-run, simulators and the logic's calibration included (``make -j2 crossed``, 18 minutes
-of wall time and 33 CPU minutes for the thirteen runs, then ``make -j2 crossed-model``,
-3 minutes of wall time).
+CPU seconds of the whole ``signoff sim`` run, simulators and the logic's calibration
+included, on a machine shared with other runs.
 
-==========================  ===========  ======  ===========================
+==========================  ===========  ======  =======================================
 crossing                    bench        CPU s   outcome
-==========================  ===========  ======  ===========================
-slow and cold               serializer   90      ran
-slow and cold               driver       209     ran
-slow and cold               calibration  172     stopped, no decision
-fast and hot at low supply  serializer   113     ran
-fast and hot at low supply  driver       200     ran
-fast and hot at low supply  calibration  153     ran
-passives vs slow            serializer   114     ran
-passives vs slow            driver       211     ran
-passives vs slow            calibration  150     ran
-passives vs fast            serializer   98      ran
-passives vs fast            driver       235     ran
-passives vs fast            calibration  161     ran
-clocks skewed               serializer   98      ran
-slow and cold               model        193     ran
-fast and hot at low supply  model        185     ran
-==========================  ===========  ======  ===========================
+==========================  ===========  ======  =======================================
+slow and cold               serializer   83      ran
+slow and cold               driver       632     ran, seed 4 again without KLU (rerun)
+slow and cold               calibration  165     stopped, no comparator decision
+fast and hot at low supply  serializer   100     ran
+fast and hot at low supply  driver       311     ran
+fast and hot at low supply  calibration  152     ran
+passives vs slow            serializer   78      ran
+passives vs slow            driver       308     ran
+passives vs slow            calibration  155     ran
+passives vs fast            serializer   158     ran at a 1 ps step (rerun)
+passives vs fast            driver       310     ran
+passives vs fast            calibration  146     ran
+clocks skewed               serializer   109     ran
+slow and cold               model        193     ran, previous clocking
+fast and hot at low supply  model        185     ran, previous clocking
+==========================  ===========  ======  =======================================
 
-The sweep exited non-zero because of the calibration run at slow and cold, and
-nothing else counted as a failure. The runs that separate skew from duty cycle, and the comparator decisions at other
-common modes, were made by hand and are not part of the target. The notes give them.
+``make crossed`` exits non-zero because of the calibration run at slow and cold.
 
 Findings
 --------
@@ -281,48 +256,51 @@ ss, and at 0 °C its current is too small for the latch to regenerate in time. B
 the same decision took 1.61 ns at 0 °C against 0.29 ns at 100 °C, and 0.57 ns at
 0.20 V of common mode. Every comparison that calibration makes sits at 0.3 V of
 common mode or more, or has a large input, and each of those decided in under
-0.2 ns at this crossing. The row figures that the bench printed before it stopped
-were all inside their limits. The suggested mend is in the bench (decide at the
-lowest common mode that the replica presents, or print the time as a figure rather
-than stopping), or a PMOS or complementary input pair if 0.17 V must be served
-cold. The circuits were not changed. The note ``doc/notes/crossed-comparator-cold.md``
-has the figures.
+0.2 ns at this crossing. The circuit was not changed: a PMOS or complementary input
+pair would serve 0.17 V cold. The case stands in ``signoff/pending``
+(crossed_comparator_cold), and the note ``crossed-comparator-cold`` has the figures.
+
+Driver at slow and cold. The first run stopped on seed 4, whose operating point at
+the fourth level was lost by source stepping under KLU (a singular matrix at a node
+behind a disabled leg), and then by the transient start. The same deck ran through
+with ngspice's default sparse solver in 9 CPU seconds. The driver bench now runs a
+deck that fails under KLU once more without it, names the failed log, and fails if
+the second run fails too. The rerun took seed 4 through that way.
+
+Serializer at passives against fast transistors. With the new clocking the bench
+stopped at 380 ps with "timestep too small" on ck0 at its 2 ps maximum step, while
+a 1 ps step ran through (note ``crossed-serializer-timestep``). The bench now runs
+a deck that loses its step once more at 1 ps and prints ``max_step_ps``. The rerun
+gave every row met at 1 ps; the locked corners still run at 2 ps.
 
 Clocks skewed at slow. The serializer met its rows, but the MSB to LSB skew at the
-decode grew to 7.31 ps and the spread of the output crossings to 10.4 ps, against the
+decode grew to 5.12 ps and the spread of the output crossings to 8.14 ps, against the
 3 ps for phase skew and duty cycle and 2 ps for the decode skew of the eye-width
 budget. The duty cycle causes most of it. A mux4 window opens on the rising edge of
 one phase and closes on the falling edge of the phase before, so a duty cycle away from
 50 % opens a gap (or an overlap) between windows, and rising and falling outputs move
-apart by 250 ps times the duty error. The 3 ps skew alone left the decode skew at
-2.18 ps. The centred clock buffer moves the clean duty cycle to about 50.4 %, but
-48 % and 52 % at the source still give 5.1 and 5.4 ps of decode skew. The lane was
-not run with these clocks, and its worst eye at ss_100c has 10.4 ps of margin.
-Windows built from rising edges alone, or a duty-cycle limit of about 48.8 to 51.2 %
-at c0..c270, would close it. The note
-``doc/notes/crossed-clock-duty.md`` has the runs that separate skew from duty.
-
-Serializer step on the new clocking. With the centred clock buffer and ck2g from
-c270, the serializer bench stops at ff_0c with the passives at 1.15. The default
-solver and Gear's rule stop at the same instant, and a 1 ps maximum step runs through
-with every row met, so the bench's 2 ps step is too coarse there. The suggested mend
-is a 1 ps step in the bench, at about 60 % more CPU time.
+apart by 250 ps times the duty error. The 3 ps skew alone, on the previous clocking,
+left the decode skew at 2.18 ps. The lane was not run with these clocks. Windows built
+from rising edges alone, or a duty-cycle limit of about 48.8 to 51.2 % at c0..c270,
+would close it. The case stands in ``signoff/pending`` (mux4_duty), and the note
+``crossed-clock-duty`` has the runs that separate skew from duty.
 
 The smaller margins elsewhere:
 
 - The replica's idle current is 54.5 uA at fast and hot at low supply, the leakiest
-  crossing, against 100 uA (31 uA at ss_100c).
-- The largest driver FET drop is 113 mV with the passives at 0.85 against slow
-  transistors, a little above the 0.1 V of the driver's design (111 mV at ss_100c).
-  The impedance there is 51.4 to 52.4 Ω, the highest of all crossings, against 55 Ω.
-- The serializer's worst hold margin is 48.5 ps with the skewed clocks, against
-  55.4 ps at ss_100c. Every setup margin at the crossings is above the 37.5 ps of
-  ss_100c.
+  crossing, against 100 uA.
+- With the passives at 0.85 against slow transistors a driver FET drops up to 144 mV
+  on a mismatch seed that calibrated one coarse step lower with a high fine code,
+  above the 0.1 V of the driver's design. The impedance there is 51.3 to 52.5 ohm,
+  the highest of all crossings, against 55 ohm.
+- The serializer's worst hold margin is 47.1 ps with the passives at 1.15 against
+  fast transistors.
 
 Not run
 -------
 
 - The lane bench, at any crossing. No eye width, swing or bit error is shown here.
-- The model bench at the two passive crossings and with the skewed clocks.
-- Mismatch seeds. The driver bench runs the nominal case only at this commit.
-- Wire loads other than wirescale = 1.
+- The model bench at the two passive crossings and with the skewed clocks, and on the
+  new clocking at all.
+- Wire loads other than wirescale = 1 (the wire-load study covers them at the locked
+  corners).

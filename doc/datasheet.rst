@@ -48,8 +48,12 @@ the middle levels. The slice routes c10 to the P side's upper and the N side's
 lower middle level, and c01 the other way round. Code 16 is nominal, and a code
 above 16 moves its level away from the middle of the swing.
 
-Both dividers free-run with no reset. Their start state shifts ck2g by 250 ps,
-which moves the logic and the 2:1 muxes together and only adds latency.
+The first divider makes ck2g from c270 and the second makes ck1g from ck2g. The
+2:1 muxes then change their lanes 42 ps (ff) to 129 ps (ss with doubled wire loads)
+after the c270 edge, well inside the window between the c180 and c270 edges that
+first retime them. Both dividers free-run with no reset. Their start state shifts
+ck2g by 250 ps, which moves the logic and the 2:1 muxes together and only adds
+latency.
 
 Calibration
 -----------

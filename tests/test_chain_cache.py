@@ -32,6 +32,23 @@ if args[0] == "result":
 else:
     pathlib.Path(args[args.index("--out") + 1]).write_text(args[0] + "\\n")
 """
+REPLICA_CELLS = """.subckt unit a b
+r1 a b 100
+.ends
+.subckt replica a b
+xu1 a b unit
+.ends
+.subckt comparator a b
+r1 a b 1k
+.ends
+.subckt esd_pad a
+c1 a 0 150f
+.ends
+"""
+SERIALIZER_CELLS = """.subckt mux4 a b
+r1 a b 10
+.ends
+"""
 LOGIC = """#!/bin/bash
 echo "logic $*" >> "$CALLS"
 """
@@ -44,7 +61,8 @@ def project(tmp_path):
         (root / folder).mkdir(parents=True)
     (root / "lane" / "slice.sp").write_text("* slice\n")
     (root / "channel" / "channel.sp").write_text("* channel\n")
-    shutil.copy(ROOT / "benches" / "chain.sh", root / "benches" / "chain.sh")
+    for name in ("chain.sh", "netlist_key.py"):
+        shutil.copy(ROOT / "benches" / name, root / "benches" / name)
     for name, text in [("replica_tables.sh", REPLICA), ("serializer.sh", SERIALIZER),
                        ("driver_tables.sh", DRIVER_TABLES), ("model_params.py", MODEL_PARAMS)]:
         (root / "benches" / name).write_text(text)
@@ -53,7 +71,7 @@ def project(tmp_path):
     bench.write_text(LOGIC)
     bench.chmod(0o755)
     (tmp_path / "header.spice").write_text("* tt_25c\n.temp 25\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "cells.spice").write_text("* The cells of bench model\n" + REPLICA_CELLS + SERIALIZER_CELLS)
     return tmp_path
 
 
@@ -91,10 +109,27 @@ def test_second_bench_of_a_run_copies_the_stages(project):
 
 def test_other_netlist_runs_again(project):
     assert chain(project, "out/spec/model/tt_25c", "calibration").returncode == 0
-    (project / "patched.spice").write_text("* cells, one unit fewer\n")
+    (project / "patched.spice").write_text(REPLICA_CELLS.replace("100", "200") + SERIALIZER_CELLS)
     result = chain(project, "out/spec/driver/tt_25c", "calibration", netlist="patched.spice")
     assert result.returncode == 0, result.stderr
     assert calls(project).count("replica nominal") == 2
+
+
+def test_fewer_cells_share_the_replica_stages_only(project):
+    assert chain(project, "out/spec/model/tt_25c", "nominal").returncode == 0
+    (project / "driver.spice").write_text("* The cells of bench driver\n" + REPLICA_CELLS)
+    assert chain(project, "out/spec/driver/tt_25c", "calibration", netlist="driver.spice").returncode == 0
+    assert calls(project).count("replica nominal") == 1
+    assert chain(project, "out/spec/lane/tt_25c", "nominal", netlist="driver.spice").returncode == 0
+    assert calls(project).count("replica nominal") == 1
+    assert calls(project).count("serializer") == 2
+
+
+def test_unreadable_netlist_fails(project):
+    (project / "broken.spice").write_text(".subckt replica a b\nr1 a b 1\n")
+    result = chain(project, "out/spec/model/tt_25c", "calibration", netlist="broken.spice")
+    assert result.returncode != 0
+    assert "cannot key" in result.stderr
 
 
 def test_changed_bench_script_runs_again(project):
@@ -129,3 +164,29 @@ def test_failed_stage_leaves_no_entry(project):
     assert chain(project, "out/spec/model/tt_25c", "nominal").returncode != 0
     assert chain(project, "out/spec/lane/tt_25c", "nominal").returncode != 0
     assert calls(project).count("replica nominal") == 1
+
+
+# NETLIST KEY
+
+def netlist_key(text, *tops):
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import netlist_key as module
+    return module.key(text, tops), module.NetlistError
+
+
+def test_key_ignores_comments_and_repeats_and_unreached_cells():
+    base, _ = netlist_key(REPLICA_CELLS, "replica")
+    assert netlist_key("* The cells of bench lane\n" + REPLICA_CELLS + REPLICA_CELLS[:34] + SERIALIZER_CELLS,
+                       "replica")[0] == base
+    assert netlist_key(REPLICA_CELLS.replace("100", "101"), "replica")[0] != base
+    assert netlist_key(REPLICA_CELLS.replace("1k", "2k"), "replica")[0] == base
+    assert netlist_key(REPLICA_CELLS + SERIALIZER_CELLS)[0] != netlist_key(REPLICA_CELLS)[0]
+
+
+def test_key_rejects_bad_netlists():
+    _, error = netlist_key(REPLICA_CELLS, "replica")
+    for text, top in [(REPLICA_CELLS + ".subckt unit a b\nr1 a b 99\n.ends\n", "replica"),
+                      (REPLICA_CELLS, "driver"), (".subckt replica a b\n", "replica"), (".ends\n", "replica")]:
+        with pytest.raises(error):
+            netlist_key(text, top)

@@ -17,7 +17,7 @@ The design is pre-layout, on the ASAP7 LVT FinFET models at 0.7 V.
  msb[7:0] -->ff--> 4 x mux2 --> retime --> mux4 main --+--> decode --> pre-drivers --> outer set  --+
  lsb[7:0] -->ff--> 4 x mux2 --> retime --> mux4 post --+--> decode --> tap selects --> middle set --+--> pad --> channel --> 100 ohm
                       ^ ck2g      ^ c180, c270  ^ c0..c270                         ^ zc, bp, bn, c10, c01, ffe
-  ck0..ck270 (4 GHz) --> clock buffers --> c0..c270, div2 --> ck2g --> div2 --> ck1g
+  ck0..ck270 (4 GHz) --> clock buffers --> c0..c270, c270 --> div2 --> ck2g --> div2 --> ck1g
 
   logic (SystemVerilog): PRBS7, registers, calibration FSM, training FSM
   replica (six set copies, zq) --> comparator --> calibration FSM --> zc, bp, bn

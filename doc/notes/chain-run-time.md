@@ -40,4 +40,4 @@ The lane's nominal chain is the first four rows, 102 to 123 s. With more load on
 
 ## Sharing between benches
 
-In one sign-off run the lane, model and driver benches each ran the same replica tables and calibration at a corner, and the lane and model benches the same link tables as well. The last CI run spent about 170 CPU seconds a corner on the lane's chain and 50 s on the driver's, all of it a repeat of the model bench's stages. The chain now keeps each stage's products (the tables folder, the params, the codes and the logic runs) in the run's own `chain-cache` folder beside `spec`, keyed by the corner's header, the netlists, the logic bench, the bench scripts and the stages before it. A chain that finds its key takes a copy, and one that finds the key locked waits for the chain that is computing it. The seed tables are keyed by the nominal replica table alone, so the driver bench's seeds (after calibration) and the model bench's (after the link tables) are run once. The folder is emptied with the run, faults run in their own folders, and a chain given other tables or another logic bench takes no copy. `cpu.txt` shows a copied stage as 0.0 s, and the chain's log names the entry it copied.
+In one sign-off run the lane, model and driver benches each ran the same replica tables and calibration at a corner, and the lane and model benches the same link tables as well. The last CI run spent about 170 CPU seconds a corner on the lane's chain and 50 s on the driver's, all of it a repeat of the model bench's stages. The chain now keeps each stage's products (the tables folder, the params, the codes and the logic runs) in the run's own `chain-cache` folder beside `spec`, keyed by the corner's header, the cells that the stage simulates, the logic bench, the bench scripts and the stages before it. Each bench's netlist names its bench and holds only its own cells, so a stage keys on the subcircuits that its decks reach (`benches/netlist_key.py`), without comments and repeated definitions: the replica, calibration and seed stages on the replica, the comparator and the pad, the link tables on every cell. The first CI run with the cache keyed the whole netlist file and shared nothing, 162 CPU minutes in all. A chain that finds its key takes a copy, and one that finds the key locked waits for the chain that is computing it. The seed tables are keyed by the nominal replica table alone, so the driver bench's seeds (after calibration) and the model bench's (after the link tables) are run once. The folder is emptied with the run, faults run in their own folders, and a chain given other tables or another logic bench takes no copy. `cpu.txt` shows a copied stage as 0.0 s, and the chain's log names the entry it copied.

@@ -18,3 +18,7 @@ With the 1 ps step the bench's checks gave 0 main and 0 post-cursor errors, 62.7
 ## Suggested mend
 
 The bench's maximum step of 2 ps was chosen because 4 ps stopped at ff_0c, and this crossing shows that 2 ps is not enough either. A 1 ps step costs about 60 % more CPU time on this bench. The bench was not changed, because its step is outside the clock options.
+
+## Fix
+
+The bench keeps its 2 ps step, which runs through at every locked corner, and runs a deck that stops with "timestep too small" once more at a 1 ps maximum step, printing `max_step_ps`. A deck that fails at 1 ps as well fails the bench. Rerun of this crossing (`benches/crossed.sh run passives_fast serializer`, schematic): max_step_ps 1, 0 main and 0 post-cursor errors, 62.7 ps setup and 47.1 ps hold, 1.54 ps decode skew, 158 CPU s.

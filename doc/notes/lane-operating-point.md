@@ -18,3 +18,7 @@ We checked that the start is the same. A 2 ps run from the shared start and one 
 | tt_25c, a run from the shared start | 4 | under 1 s |
 
 The operating point needs dynamic gmin stepping at every corner. On the netlist of the previous bench (the kit's extracted flip-flops, no merging) it took 345 iterations and about 20 s a run, against 2,016 iterations on an earlier slice. The saving is therefore one operating point a run less one, about 30 s of CPU for each run after the first, for about 35 s of wall time before the runs start. The calibration blocks' operating point runs beside it.
+
+## NaN at ss_100c after ck2g moved to c270
+
+With ck2g divided from c270 and the rebalanced clkbuf, the shared operating point at ss_100c (wirescale 1) took 294 CPU s in CI: under KLU, gmin stepping failed (singular matrix at ck2g) and source stepping ended with every node at NaN, which the bench caught, and the default solver then needed dynamic gmin, true gmin and source stepping. The other corners and ss_100c with doubled wires took 27 to 39 s. The shunt on every node is now 100 Mohm in place of 1 Gohm: the same deck converged under KLU in 33 s at ss_100c and in 20, 26 and 39 s at tt_25c, ff_0c and ss_100c with doubled wires (op decks of that CI run, by hand). 100 Mohm on 0.3 fF is still 30 ns against a 62.5 ps UI, and 7 nA a node at most. The floating nodes between two off devices of idle legs, and the kit flip-flops' stored states in the operating point, settle elsewhere with the smaller shunt; neither is a checked symbol.
