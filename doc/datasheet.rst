@@ -309,7 +309,7 @@ tables).
      - 23, 23
      - 39, 32
      - 31, 43
-     - 11, 12
+     - 11, 13
      - 15
    * - ff_0c
      - 10, 9
@@ -342,8 +342,9 @@ Measured figures
 ----------------
 
 The source column says whether a figure comes from the schematic (ngspice) or the
-model. The lane figures come from ``signoff sim signoff/kahlevel.toml lane`` at the
-corner named (127 PRBS7 symbols, 254 bits, checked at the far pad). 254 bits prove
+model. Every figure comes from the last CI run (``.ci/run`` on a clean clone, whose
+``signoff run`` runs each bench at each corner). The lane figures come from its lane
+bench at the corner named (127 PRBS7 symbols, 254 bits, checked at the far pad). 254 bits prove
 no low error rate, they show that the lane carries the pattern. The other benches
 are those of the same configuration: ``driver``, ``serializer``, ``calibration``
 and ``model``.
@@ -364,87 +365,99 @@ and ``model``.
      - 0
      - lane, schematic
    * - worst eye width
-     - 0.643 UI
-     - 0.616 UI
-     - 0.653 UI
+     - 0.623 UI
+     - 0.609 UI
+     - 0.636 UI
      - 0.45 UI at ss
      - lane, schematic
    * - eye widths, lower, middle, upper
-     - 0.643, 0.687, 0.650 UI
-     - 0.632, 0.657, 0.616 UI
-     - 0.657, 0.681, 0.653 UI
+     - 0.623, 0.700, 0.676 UI
+     - 0.609, 0.688, 0.654 UI
+     - 0.636, 0.696, 0.678 UI
      - 
      - lane, schematic
    * - eye heights, lower, middle, upper
-     - 138, 125, 139 mV
-     - 129, 118, 132 mV
+     - 137, 125, 137 mV
+     - 123, 120, 127 mV
      - 147, 130, 149 mV
      - 
      - lane, schematic
    * - outer swing at the far pad
-     - 0.454 Vppd
-     - 0.436 Vppd
-     - 0.478 Vppd
+     - 0.452 Vppd
+     - 0.430 Vppd
+     - 0.476 Vppd
      - 0.36 Vppd at ss
      - lane, schematic
    * - electrical RLM at the far pad, trained codes
      - 92.7%
-     - 93.8%
-     - 91.5%
+     - 95.0%
+     - 91.6%
      - 
      - lane, schematic
    * - energy, slice with clock buffers, replica and comparator idle
-     - 0.304 pJ/bit
-     - 0.269 pJ/bit
+     - 0.305 pJ/bit
+     - 0.270 pJ/bit
      - 0.357 pJ/bit
      - 0.6 pJ/bit at tt
      - lane, schematic
    * - latency, word flip-flops to far pad
      - 947 ps
-     - 989 ps
+     - 987 ps
      - 924 ps
      - 
      - lane, schematic
    * - largest difference from the model, eye heights and widths
      - 9.4%
-     - 7.5%
-     - 7.5%
+     - 13.9%
+     - 7.7%
      - 20%
      - lane, schematic and model
    * - model Vpi over the outer swing at the far pad
-     - 2.00
-     -
-     -
+     - 2.01
+     - 
+     - 
      - 1.94 to 2.06 at tt
      - lane, schematic and model
-   * - pad impedance, four levels, calibrated codes
-     - 50.4 to 50.8 ohm
-     - 50.7 to 51.4 ohm
-     - 50.3 to 50.6 ohm
+   * - worst eye, every wire load doubled
+     - 
+     - 0.576 UI
+     - 
+     - 0.40 UI at ss (stretch)
+     - lane, schematic
+   * - pad impedance, four levels of the nominal case and 8 seeds, every trim code of the worst seed
+     - 50.3 to 50.8 ohm
+     - 50.6 to 51.4 ohm
+     - 50.1 to 50.7 ohm
      - 45 to 55 ohm
      - driver, schematic
-   * - largest driver FET drop
-     - 76 mV
-     - 111 mV
-     - 71 mV
+   * - pad impedance, four levels, nominal case
+     - 50.4 to 50.8 ohm
+     - 50.7 to 51.3 ohm
+     - 50.3 to 50.6 ohm
      - 
      - driver, schematic
-   * - middle-eye trim range, up and down
+   * - largest driver FET drop, nominal and seeds
+     - 102 mV
+     - 114 mV
+     - 98 mV
+     - 
+     - driver, schematic
+   * - middle-eye trim range, up and down, worst-impedance seed
      - 46.9%, 50.1%
-     - 38.6%, 41.2%
+     - 38.5%, 41.1%
      - 56.8%, 60.7%
      - 25% each
      - driver, schematic
-   * - fine range of the narrowest set, below and above its middle code
-     - 2.4, 2.7 ohm
-     - 2.0, 2.1 ohm
-     - 3.0, 3.5 ohm
-     - 
+   * - electrical RLM at the linear trim codes, worst-impedance seed
+     - 99.53%
+     - 99.80%
+     - 99.45%
+     - 95% (stretch)
      - driver, schematic
-   * - set impedance at zc = 31 and at zc = 0 (middle fine codes)
-     - 34.2 to 34.5, 103 to 106 ohm
-     - 40.8 to 41.7, 124 to 130 ohm
-     - 28.5 to 29.0, 86 to 89 ohm
+   * - set impedance at zc = 31 and at zc = 0 (outer pull-up, fine codes at their ends)
+     - 34.5, 106 ohm
+     - 41.7, 130 ohm
+     - 28.7, 88 ohm
      - 
      - driver, schematic
    * - pre-driver edge at the unit gates (20-80%)
@@ -453,6 +466,12 @@ and ``model``.
      - 5.0 ps
      - 10 ps at ss (budget)
      - driver, schematic
+   * - calibrated fine codes at a range end, nominal and 8 seeds
+     - 0
+     - 0
+     - 0
+     - 0
+     - driver, model on block tables
    * - serializer errors, main and post-cursor
      - 0, 0 of 15
      - 0, 0 of 15
@@ -460,21 +479,21 @@ and ``model``.
      - 0
      - serializer, schematic
    * - worst retiming setup and hold margin
-     - 63.1, 57.8 ps
-     - 37.5, 55.4 ps
-     - 64.9, 58.7 ps
+     - 63.9, 56.0 ps
+     - 66.4, 55.6 ps
+     - 63.3, 41.6 ps
      - 15 ps each
      - serializer, schematic
    * - serializer deterministic jitter, peak to peak
+     - 1.6 ps
      - 0.9 ps
-     - 2.3 ps
-     - 1.0 ps
+     - 1.1 ps
      - 
      - serializer, schematic
    * - decode MSB to LSB skew
-     - 0.9 ps
-     - 2.2 ps
-     - 0.9 ps
+     - 1.3 ps
+     - 0.35 ps
+     - 0.87 ps
      - 2 ps (budget)
      - serializer, schematic
    * - settling after a code or cal_sel step
@@ -508,21 +527,24 @@ and ``model``.
      - 0
      - calibration, schematic
    * - optical RLM after training, worst of nominal and 8 seeds
-     - 99.27%
-     - 99.58%
+     - 99.12%
+     - 99.51%
      - 99.91%
      - 95%
      - model
    * - optical RLM of the IBIS-AMI model, nominal
      - 99.23%
-     - 98.92%
+     - 99.69%
      - 99.53%
      - 
      - model (pyibis-ami)
 
-The decode's MSB to LSB skew at ss_100c is 0.2 ps over its 2 ps budget, while the
-eye at that corner is 0.17 UI wider than its limit. The logic bench runs its cases on the model with no failure, and the Icarus reset
-test finds no unknown output after reset.
+The driver bench runs the nominal case and eight mismatch seeds, each with a 15 mV
+sigma threshold offset on every transistor instance and the codes that the logic
+found on the model for that seed. The seed whose four levels lie furthest from
+50 ohm also runs every trim code, and the trim range and the linear RLM come from
+it. The logic bench runs its cases on the model with no failure, and the Icarus
+reset test finds no unknown output after reset.
 
 Far-pad eye at tt_25c (lane bench of the CI run, schematic, as ``make lane`` writes it):
 
@@ -532,11 +554,31 @@ Training at tt_25c (model bench of the CI run, nominal case, as ``make training-
 
 .. image:: plots/training_trace.png
 
+Beyond the locked corners
+-------------------------
+
+The block benches were also run at the crossings that the specification's ranges
+allow (ss at 0 °C, ff at 100 °C and 0.665 V, the passives at -15 % with ss and
++15 % with ff, and skewed clocks at ss), outside CI. Every row was met where it was
+measured. At ss and 0 °C the calibration bench stops, because the comparator takes
+1.61 ns to decide 1 mV at 0.17 V of common mode, below every comparison that
+calibration makes. A 48/52 duty cycle on the four clock phases moves the decode's
+MSB to LSB skew to 5.1 ps at ss. Both stand in ``signoff/pending``, and
+``doc/crossed_corners.rst`` has the tables.
+
+With every wire load doubled the lane carries PRBS7 without error at the three
+corners, with its worst eye at 0.554 UI (tt), 0.576 UI (ss) and 0.588 UI (ff), and
+every serializer retiming stage keeps at least 55 ps. At three times the estimate
+the serializer fails at ss (``doc/wire_study.rst``).
+
+The model's bathtub at ss_100c (``make bathtub``) gives the worst eye 0.554 UI
+wide at 1e-12, an estimate with an assumed 0.3 ps rms of random jitter and
+0.5 mV rms of noise at the far pad (``doc/model.rst``).
+
+.. image:: plots/bathtub_ss.png
+
 Not yet built
 -------------
 
-The logic has not been through the kit's OpenROAD flow, the driver bench runs no
-mismatch seeds, and the crossed corners and the study with every wire load
-doubled are not run yet. With every wire load doubled the serializer at ss_100c
-loses the window of its first retiming stage. These items stand in
-``signoff/pending``.
+The logic has not been through the kit's OpenROAD flow, and its planted fault is
+not built. These items stand in ``signoff/pending``.

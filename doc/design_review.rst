@@ -151,7 +151,9 @@ description below.
        edges. The serializer bench carries the slice's clock-net loads.
      - Serializer bench, every stage's setup and hold at three corners
        (project rows serializer_setup and serializer_hold, at least 15 ps):
-       worst 37.2 ps setup and 55.4 ps hold, both at ss. Lane bit errors at
+       worst 63.3 ps setup and 41.6 ps hold in the last CI run, with ck2g
+       divided from c270 since the wire-load study, where the first stage
+       kept 58.8 ps at ss with every wire load doubled. Lane bit errors at
        every corner (row prbs_errors). The retiming alone left 3 errors at
        ss, which came from the pre-driver and the decode (DR18).
    * - DR13
@@ -189,7 +191,9 @@ description below.
        normal and the swapped search.
      - Driver bench fine ranges at three corners: 4.0 to 4.2 ohm at ss, 5.1
        to 5.2 ohm at tt, 6.3 to 6.6 ohm at ff. Model bench codes and flags of
-       nine runs at three corners, and the row calibration_end_codes.
+       nine runs at three corners, and the row calibration_end_codes, which
+       counts over the driver bench's nominal calibration and its eight
+       mismatch seeds (no fine code at an end in the last CI run).
    * - DR16
      - The first lane's CI took 32.5 minutes on 8 cores and 213 CPU minutes,
        before any model, logic or fault bench, and a 2-core machine must
@@ -200,11 +204,13 @@ description below.
        ps step, the kit's schematic flip-flop for the logic stand-in, and a
        short chain of block simulations (linear replica grids, a serializer
        run for jitter alone).
-     - CI time and CPU time printed by ``.ci/run``: 24.5 minutes on 8 cores
-       and 133 CPU minutes on a clean clone (21.7 minutes and 119 CPU
-       minutes in the run before, whose decks differed in one trained code
-       at tt), each lane 19 to 22 CPU minutes and the planted faults 6 to 8
-       minutes of wall time.
+     - CI time and CPU time printed by ``.ci/run``: 27.8 minutes on 8 cores
+       and 130 CPU minutes on a clean clone, with the lane at ss and doubled
+       wire loads run through and the driver bench's eight seeds. The lane,
+       model and driver benches of a run share their code chains' stages
+       (162 CPU minutes and 31.3 minutes in the run before that sharing
+       worked). Each lane takes 15 to 18 CPU minutes, the planted faults
+       about 10 minutes of wall time.
    * - DR17
      - A replica path left on draws 2.5 to 3 mW, and all of them 8 mW.
      - blocks energy if replicas stay on
@@ -231,8 +237,10 @@ description below.
      - The cause was ngspice falling back to slow gmin stepping from its
        zero start, not the nodes behind disabled legs. The bench now uses
        source stepping with KLU and two points a state.
-     - Driver bench CPU time, about 160 CPU seconds a corner with its
-       calibration step, of which 47 s are the replica tables.
+     - Driver bench CPU time. With eight seeds, each on its own codes, and
+       the trim sweep on the worst seed it takes 260 to 310 CPU seconds a
+       corner. In a CI run the lane and model benches take its replica and
+       seed tables in place of running their own.
 
 Review of the changed plan
 --------------------------
@@ -275,3 +283,42 @@ The reviewer also named, as not checked, the capacitance of the driver's
 off-state legs at the pad, the tap share with fine legs that carry no tap, the
 switch resistance of the reference ladder and the kT/C noise of the
 comparator's hold capacitors.
+
+Rows closed over mismatch, the crossings and the wire loads
+----------------------------------------------------------
+
+Each row below was met in the last CI run (``.ci/run`` on a clean clone, schematic
+benches and the model on their block tables), at tt_25c, ss_100c and ff_0c unless
+the row names fewer corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - row
+     - run that covers it
+   * - driver_seeds, driver_sigma
+     - Driver bench: eight seeds beside the nominal case, 15 mV sigma on every
+       transistor instance, each seed on the codes that the logic found on
+       the model for it.
+   * - impedance_low, impedance_high
+     - Driver bench: the four levels of the nominal case and of every seed,
+       and every trim code of the seed furthest from 50 ohm (50.1 to 51.4 ohm
+       over the three corners).
+   * - calibration_end_codes
+     - Driver bench: nominal and eight seed calibrations on the model.
+   * - prbs_errors, prbs_bits
+     - Lane bench at each corner, 254 bits, no error.
+   * - outer_swing, eye_width
+     - Lane bench at ss_100c (0.430 Vppd, 0.609 UI), and at every corner.
+   * - energy
+     - Lane bench at tt_25c (0.305 pJ/bit).
+   * - eye_width_wires_doubled (stretch)
+     - Lane bench at ss_100c with wirescale = 2 (0.576 UI). The wire-load
+       study (``doc/wire_study.rst``) has the other corners and the scan.
+   * - rlm_linear (stretch)
+     - Driver bench, worst-impedance seed (99.45 to 99.80 %).
+
+The crossed corners are not rows of the configuration. ``make crossed`` runs the
+block benches there (``doc/crossed_corners.rst``), and its two findings stand in
+``signoff/pending``.

@@ -361,9 +361,11 @@ T - 2σ_t Q⁻¹(1e-12) for the middle one, within 0.02 ps, and twice σ_t close
 eye twice as far. Noise alone on the flat part of the eye gives the Q function of
 the margin.
 
-The figures below are model figures from the model bench run that ``make bathtub``
-made at ss_100c (``signoff sim signoff/kahlevel.toml model --corner ss_100c``), on
-the block tables of that run, which are schematic runs. The codes are that run's
+The figures below are model figures from the model bench at ss_100c of the last CI
+run (``signoff run``, whose params and codes were given to ``make bathtub`` as
+``BATHTUB_PARAMS`` and ``BATHTUB_CODES``), on the block tables of that run, which
+are schematic runs. A model bench run of ``make bathtub`` on the same slice before
+the last change to the lane decks gave the same widths. The codes are that run's
 nominal trained codes: zc_o 23, zc_m 23, bp_o 39, bn_o 32, bp_m 31, bn_m 43, c10 11,
 c01 13, ffe 6. The sampling instant sits 0.340 UI after the far-pad crossing.
 

@@ -55,7 +55,10 @@ Before this study the serializer failed at ss_100c with doubled wires (6 main an
 post-cursor errors, 1.3 ps of setup and hold on lanes 0 and 1), and the lane stopped in
 its code chain. The divider now runs on c270 and the phase buffers' first inverter was
 rebalanced. The notes serializer-wire-retiming and serializer-decode-skew describe both
-changes. All figures below are with them.
+changes. All figures below are with them. The lane runs were made with a 1 Gohm shunt on
+every node of the lane decks, which is now 100 Mohm (note lane-operating-point); the
+CI run at ss_100c with doubled wires is on the present decks and is named where it
+is quoted.
 
 Scan at ss_100c
 ---------------

@@ -39,30 +39,40 @@ lane runs the codes that the logic found on the model at the same corner.
 | figure | tt_25c | ss_100c | ff_0c | limit | run, source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, far pad | 0 of 254 | 0 of 254 | 0 of 254 | 0 | lane |
-| worst eye width | 0.643 UI | 0.616 UI | 0.653 UI | 0.45 UI at ss | lane |
-| eye heights, lower / middle / upper | 138 / 125 / 139 mV | 129 / 118 / 132 mV | 147 / 130 / 149 mV | | lane |
-| outer swing, far pad | 0.454 Vppd | 0.436 Vppd | 0.478 Vppd | 0.36 Vppd at ss | lane |
-| energy, slice with clock buffers, replica and comparator idle | 0.304 pJ/bit | 0.269 pJ/bit | 0.357 pJ/bit | 0.6 pJ/bit at tt | lane |
-| largest difference from the model, eye heights and widths | 9.4% | 7.5% | 7.5% | 20% | lane, schematic and model |
+| worst eye width | 0.623 UI | 0.609 UI | 0.636 UI | 0.45 UI at ss | lane |
+| eye heights, lower / middle / upper | 137 / 125 / 137 mV | 123 / 120 / 127 mV | 147 / 130 / 149 mV | | lane |
+| outer swing, far pad | 0.452 Vppd | 0.430 Vppd | 0.476 Vppd | 0.36 Vppd at ss | lane |
+| energy, slice with clock buffers, replica and comparator idle | 0.305 pJ/bit | 0.270 pJ/bit | 0.357 pJ/bit | 0.6 pJ/bit at tt | lane |
+| largest difference from the model, eye heights and widths | 9.4% | 13.9% | 7.7% | 20% | lane, schematic and model |
+| worst eye with every wire load doubled | | 0.576 UI | | 0.40 UI at ss (stretch) | lane |
 | calibrated codes zc_o, zc_m / bp_o, bn_o / bp_m, bn_m | 16, 15 / 28, 33 / 38, 24 | 23, 23 / 39, 32 / 31, 43 | 10, 9 / 30, 27 / 40, 17 | | lane, model and logic |
-| trained codes c10, c01 | 12, 12 | 11, 12 | 12, 13 | | lane, model and logic |
-| pad impedance, four levels, calibrated codes | 50.4 to 50.8 ohm | 50.7 to 51.4 ohm | 50.3 to 50.6 ohm | 45 to 55 ohm | driver |
-| middle-eye trim range, up / down | 46.9% / 50.1% | 38.6% / 41.2% | 56.8% / 60.7% | 25% each | driver |
+| trained codes c10, c01 | 12, 12 | 11, 13 | 12, 13 | | lane, model and logic |
+| pad impedance, four levels (nominal and 8 mismatch seeds) and every trim code (worst seed) | 50.3 to 50.8 ohm | 50.6 to 51.4 ohm | 50.1 to 50.7 ohm | 45 to 55 ohm | driver |
+| middle-eye trim range, up / down, worst-impedance seed | 46.9% / 50.1% | 38.5% / 41.1% | 56.8% / 60.7% | 25% each | driver |
 | pre-driver edge at the unit gates | 6.2 ps | 8.8 ps | 5.0 ps | 10 ps at ss (budget) | driver |
-| worst retiming setup / hold margin | 63.1 / 57.8 ps | 37.5 / 55.4 ps | 64.9 / 58.7 ps | 15 ps each | serializer |
+| worst retiming setup / hold margin | 63.9 / 56.0 ps | 66.4 / 55.6 ps | 63.3 / 41.6 ps | 15 ps each | serializer |
+| decode MSB to LSB skew | 1.29 ps | 0.35 ps | 0.87 ps | 2 ps (budget) | serializer |
 | calibration settling after a step | 4.0 ns | 6.7 ns | 3.4 ns | 16 ns (CAL_WAIT) | calibration |
 | replica current, calibration idle | 2.0 uA | 31 uA | 0.75 uA | 100 uA | calibration |
-| optical RLM after training, worst of nominal and 8 mismatch seeds | 99.27% | 99.58% | 99.91% | 95% | model |
+| optical RLM after training, worst of nominal and 8 mismatch seeds | 99.12% | 99.51% | 99.91% | 95% | model |
 
 The logic bench (Verilator, 14 cases around the model) has no failure, and the
 Icarus reset test finds no unknown output after reset. The three planted faults
 (a replica with half its pull-up units, the middle trim groups in reverse bit
 order, a calibration time-out that never fires) each fail the row that they
-aim at. `doc/datasheet.rst` has the rest of the figures, and `signoff/pending`
-lists what is not met or not built yet: the logic's OpenROAD flow, the driver
-bench's mismatch seeds, the study with every wire load doubled (the serializer
-loses its first retiming window at ss there) and the decode skew at ss, 0.2 ps
-over its budget.
+aim at. `doc/datasheet.rst` has the rest of the figures. `signoff/pending` lists
+what is not met or not built yet: the logic's OpenROAD flow and its planted
+fault, the datasheet's final form, and two findings of the crossed corners, which
+are run outside CI (the comparator's decision at its lowest common mode at ss and
+0 °C, and the mux4's sensitivity to the clock phases' duty cycle).
+
+Outside CI, `make crossed` runs the block benches at the crossings of supply,
+temperature and passive spread that the specification allows
+(`doc/crossed_corners.rst`), `make wires` and `make wire-scan` run the lane with
+every wire load scaled (`doc/wire_study.rst`, the lane still carries PRBS7 at twice
+the estimate and fails in the serializer at three times), and `make bathtub` gives
+a bathtub estimate from the model at ss (`doc/model.rst`, 0.554 UI at 1e-12 with an
+assumed 0.3 ps rms of random jitter and 0.5 mV rms of noise).
 
 The far-pad eye at tt, from the same CI run (lane bench, schematic; `make lane`
 writes the same plot):
@@ -91,13 +101,15 @@ Both install the Python packages that the project imports (numpy, matplotlib,
 pytest, pyibis-ami) when they are missing. Other targets: `make lane-startup` (a
 lane run from the other divider start state), `make training-trace` (the model
 bench at tt and its training plot), `make study` (the linear channel study),
+`make crossed`, `make wires`, `make wire-scan` and `make bathtub` (above),
 `make signoff` (the whole sign-off run).
 
 CI runs `.ci/run`, which installs what it uses, builds, runs `make test` and then
 `signoff run signoff/kahlevel.toml` whole, prints `signoff/pending`, and ends with
-its own wall and CPU time. On 8 cores the last run took 24.5 minutes and
-133 CPU minutes, most of it the four lane runs (tt, ss, ff, and ss with every
-wire load doubled for the stretch row) and the planted faults.
+its own wall and CPU time. On 8 cores the last run took 27.8 minutes and
+130 CPU minutes, most of it the four lane runs (tt, ss, ff, and ss with every
+wire load doubled for the stretch row), the driver bench's mismatch seeds and the
+planted faults.
 
 ## Sign-off
 
@@ -116,4 +128,6 @@ met or not built yet.
 - `doc/design_review.rst`: faults found in the plan, their fixes and the runs that cover them
 - `doc/model.rst`: the C++ model, its equations, tables and limits
 - `doc/linear_study.rst`: the linear channel study behind the FFE
+- `doc/crossed_corners.rst`: the block benches at the crossed corners
+- `doc/wire_study.rst`: the lane with every wire load scaled
 - `doc/notes/`: design failures met on the way, with cause and fix
