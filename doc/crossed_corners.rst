@@ -290,8 +290,8 @@ The smaller margins elsewhere:
 - The replica's idle current is 54.5 uA at fast and hot at low supply, the leakiest
   crossing, against 100 uA.
 - With the passives at 0.85 against slow transistors a driver FET drops up to 144 mV
-  on a mismatch seed that calibrated one coarse step lower with a high fine code,
-  above the 0.1 V of the driver's design. The impedance there is 51.3 to 52.5 ohm,
+  over the nominal case and the seeds (the bench prints the worst only), above the
+  0.1 V of the driver's design. The impedance there is 51.3 to 52.5 ohm,
   the highest of all crossings, against 55 ohm.
 - The serializer's worst hold margin is 47.1 ps with the passives at 1.15 against
   fast transistors.
