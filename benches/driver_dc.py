@@ -366,22 +366,23 @@ def trim_results(raw, vdd, levels):
     return impedances, drops, eye, figures
 
 
+def summary(impedances, drops, levels, level_impedances, middle_eye):
+    """The worst impedances and FET drop over every state run, and the nominal levels."""
+    figures = [("impedance_min_ohm", min(impedances)), ("impedance_max_ohm", max(impedances)),
+               ("fet_drop_max_v", max(drops))]
+    figures += [("level%d_v" % i, v) for i, v in enumerate(levels)]
+    figures += [("impedance_level%d_ohm" % i, z) for i, z in enumerate(level_impedances)]
+    return figures + [("middle_eye_v", middle_eye)]
+
+
 def measure(args):
     vdd = float(args[0])
     codes = read_codes(args[1])
     raw = read_states("case%03d.raw", len(states(codes)), state_sources(codes))
     levels, level_impedances, drops = level_results(raw, vdd)
     trim_impedances, trim_drops, eye, trim = trim_results(raw, vdd, levels)
-    impedances = level_impedances + trim_impedances
-    figures = [
-        ("impedance_min_ohm", min(impedances)),
-        ("impedance_max_ohm", max(impedances)),
-        ("fet_drop_max_v", max(drops + trim_drops)),
-    ]
-    figures += [("level%d_v" % i, v) for i, v in enumerate(levels)]
-    figures += [("impedance_level%d_ohm" % i, z) for i, z in enumerate(level_impedances)]
-    figures += [("middle_eye_v", eye)] + trim
-    report(figures)
+    figures = summary(level_impedances + trim_impedances, drops + trim_drops, levels, level_impedances, eye)
+    report(figures + trim)
 
 
 # MISMATCH SEEDS
@@ -479,14 +480,7 @@ def measure_seeds(args):
     for seed_result in results.values():
         impedances += seed_result[1]
         drops += seed_result[2]
-    figures = [
-        ("impedance_min_ohm", min(impedances)),
-        ("impedance_max_ohm", max(impedances)),
-        ("fet_drop_max_v", max(drops + trim_drops)),
-    ]
-    figures += [("level%d_v" % i, v) for i, v in enumerate(levels)]
-    figures += [("impedance_level%d_ohm" % i, z) for i, z in enumerate(nominal_impedances)]
-    figures += [("middle_eye_v", levels[2] - levels[1])]
+    figures = summary(impedances, drops + trim_drops, levels, nominal_impedances, levels[2] - levels[1])
     figures += [("mismatch_seeds", seeds), ("sigma_vth_mv", sigmas.pop()), ("trim_seed", worst),
                 ("trim_seed_middle_eye_v", eye), ("trim_seed_impedance_min_ohm", min(trim_impedances)),
                 ("trim_seed_impedance_max_ohm", max(trim_impedances))] + trim

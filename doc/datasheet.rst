@@ -559,7 +559,8 @@ Beyond the locked corners
 
 The block benches were also run at the crossings that the specification's ranges
 allow (ss at 0 °C, ff at 100 °C and 0.665 V, the passives at -15 % with ss and
-+15 % with ff, and skewed clocks at ss), outside CI. Every row was met where it was
++15 % with ff, and skewed clocks at ss), outside CI, by ``make crossed`` (serializer,
+driver and calibration benches, schematic). Every row was met where it was
 measured. At ss and 0 °C the calibration bench stops, because the comparator takes
 1.61 ns to decide 1 mV at 0.17 V of common mode, below every comparison that
 calibration makes. A 48/52 duty cycle on the four clock phases moves the decode's
@@ -568,7 +569,9 @@ MSB to LSB skew to 5.1 ps at ss. Both stand in ``signoff/pending``, and
 
 With every wire load doubled the lane carries PRBS7 without error at the three
 corners, with its worst eye at 0.554 UI (tt), 0.576 UI (ss) and 0.588 UI (ff), and
-every serializer retiming stage keeps at least 55 ps. At three times the estimate
+every serializer retiming stage keeps at least 55 ps (``make wires``, lane and
+serializer benches, schematic, made with the lane decks' earlier 1 Gohm node shunt;
+the CI run above gives 0.576 UI at ss on the present decks). At three times the estimate
 the serializer fails at ss (``doc/wire_study.rst``).
 
 The model's bathtub at ss_100c (``make bathtub``) gives the worst eye 0.554 UI

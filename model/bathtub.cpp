@@ -31,36 +31,6 @@ const double TARGETS[2] = {1e-12, 1e-6};
 
 double q_function(double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); }
 
-double number(const std::string &name, const std::string &text) {
-    char *end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end != '\0' || !std::isfinite(value))
-        throw std::runtime_error(name + " is not a number: '" + text + "'");
-    return value;
-}
-
-std::vector<int> read_symbols(const std::string &path) {
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error(path + ": cannot read");
-    std::vector<int> symbols;
-    std::string line;
-    for (int line_number = 1; std::getline(file, line); ++line_number) {
-        auto first = line.find_first_not_of(" \t\r");
-        if (first == std::string::npos)
-            continue;
-        auto last = line.find_last_not_of(" \t\r");
-        std::string text = line.substr(first, last - first + 1);
-        if (text.size() != 1 || text[0] < '0' || text[0] > '3')
-            throw std::runtime_error(path + ":" + std::to_string(line_number) + ": not a PAM4 level 0 to 3: '" + text +
-                                     "'");
-        symbols.push_back(text[0] - '0');
-    }
-    if (symbols.size() < 2)
-        throw std::runtime_error(path + ": fewer than two symbols");
-    return symbols;
-}
-
 struct Transition {
     double time_ps, step_v;
 };
@@ -196,7 +166,7 @@ int main(int argc, char **argv) {
         Codes codes = kahlevel::read_codes_file(options["codes"]);
         if (!params.has_link)
             throw std::runtime_error(options["params"] + ": no link data ('link none')");
-        double step = options.count("step-ps") ? number("--step-ps", options["step-ps"]) : 0.125;
+        double step = options.count("step-ps") ? kahlevel::parse_number("--step-ps", options["step-ps"]) : 0.125;
         if (!(step >= 0.01 && step <= 2.0))
             throw std::runtime_error("--step-ps must be 0.01 to 2 ps");
         LevelTable levels(params);
@@ -214,7 +184,7 @@ int main(int argc, char **argv) {
         // PATTERN
         // The pattern repeats until the channel has settled, and the period before the last is
         // sampled, so the crossings after its last symbol are there.
-        std::vector<int> period = options.count("symbols") ? read_symbols(options["symbols"])
+        std::vector<int> period = options.count("symbols") ? kahlevel::read_symbols_file(options["symbols"], 2)
                                                            : kahlevel::prbs7_symbols(127);
         double memory_ps = (params.edge.size() + params.channel.size()) * params.grid_ps + 2 * ui;
         size_t repeats = std::max<size_t>(3, static_cast<size_t>(std::ceil(memory_ps / (period.size() * ui))) + 2);

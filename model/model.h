@@ -23,6 +23,12 @@ bool replica_codes_differ(const Codes &a, const Codes &b);
 
 Codes read_codes_file(const std::string &path);
 
+// A symbols file holds one PAM4 level, 0 to 3, a line; fewer than at_least fails.
+std::vector<int> read_symbols_file(const std::string &path, size_t at_least = 1);
+
+// A finite number or a runtime_error that names the option.
+double parse_number(const std::string &name, const std::string &text);
+
 // PARAMETERS
 
 struct Grid {                                          // G of one replica element over (zc, fine)

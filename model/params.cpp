@@ -110,6 +110,39 @@ void read_link(Params &params, const std::vector<std::pair<double, double>> &edg
 
 }  // namespace
 
+// SYMBOLS FILE AND NUMBERS
+
+std::vector<int> read_symbols_file(const std::string &path, size_t at_least) {
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot read");
+    std::vector<int> symbols;
+    std::string line;
+    for (int line_number = 1; std::getline(file, line); ++line_number) {
+        auto first = line.find_first_not_of(" \t\r");
+        if (first == std::string::npos)
+            continue;
+        auto last = line.find_last_not_of(" \t\r");
+        std::string text = line.substr(first, last - first + 1);
+        if (text.size() != 1 || text[0] < '0' || text[0] > '3')
+            throw std::runtime_error(path + ":" + std::to_string(line_number) + ": not a PAM4 level 0 to 3: '" + text +
+                                     "'");
+        symbols.push_back(text[0] - '0');
+    }
+    if (symbols.size() < at_least)
+        throw std::runtime_error(path + (symbols.empty() ? std::string(": no symbols")
+                                                         : ": fewer than " + std::to_string(at_least) + " symbols"));
+    return symbols;
+}
+
+double parse_number(const std::string &name, const std::string &text) {
+    char *end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || !std::isfinite(value))
+        throw std::runtime_error(name + " is not a number: '" + text + "'");
+    return value;
+}
+
 // CODES FILE
 
 Codes read_codes_file(const std::string &path) {

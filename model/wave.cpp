@@ -15,38 +15,6 @@ const char *USAGE =
     "Writes the far-pad differential voltage (time in s, volts) of the symbols, symbol n launched at\n"
     "t-first + n UI, without random jitter or noise.\n";
 
-double seconds(const std::string &name, const std::string &text) {
-    char *end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end != '\0' || !std::isfinite(value))
-        throw std::runtime_error(name + " is not a number: '" + text + "'");
-    return value;
-}
-
-std::vector<int> read_symbols(const std::string &path) {
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error(path + ": cannot read");
-    std::vector<int> symbols;
-    std::string line;
-    int number = 0;
-    while (std::getline(file, line)) {
-        ++number;
-        auto first = line.find_first_not_of(" \t\r");
-        if (first == std::string::npos)
-            continue;
-        auto last = line.find_last_not_of(" \t\r");
-        std::string text = line.substr(first, last - first + 1);
-        if (text.size() != 1 || text[0] < '0' || text[0] > '3')
-            throw std::runtime_error(path + ":" + std::to_string(number) + ": not a PAM4 level 0 to 3: '" + text +
-                                     "'");
-        symbols.push_back(text[0] - '0');
-    }
-    if (symbols.empty())
-        throw std::runtime_error(path + ": no symbols");
-    return symbols;
-}
-
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -74,10 +42,10 @@ int main(int argc, char **argv) {
     try {
         kahlevel::Params params = kahlevel::read_params(options["params"]);
         kahlevel::Codes codes = kahlevel::read_codes_file(options["codes"]);
-        std::vector<int> symbols = read_symbols(options["symbols"]);
-        double t_first = seconds("--t-first", options["t-first"]) * 1e12;
-        double stop = seconds("--stop", options["stop"]) * 1e12;
-        double step = options.count("step") ? seconds("--step", options["step"]) * 1e12 : params.grid_ps;
+        std::vector<int> symbols = kahlevel::read_symbols_file(options["symbols"]);
+        double t_first = kahlevel::parse_number("--t-first", options["t-first"]) * 1e12;
+        double stop = kahlevel::parse_number("--stop", options["stop"]) * 1e12;
+        double step = options.count("step") ? kahlevel::parse_number("--step", options["step"]) * 1e12 : params.grid_ps;
         if (!(step > 0) || !(stop > 0) || stop / step > 1e7)
             throw std::runtime_error("--step and --stop must be positive, with at most 1e7 points");
 
