@@ -30,8 +30,10 @@ build/cells/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym $(wildcard cells/sym/*.
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
 # CHANNEL
-channel: deps
-	$(PYTHON) channel/make_channel.py --output channel/channel.sp
+channel: channel/channel.sp
+
+channel/channel.sp: channel/make_channel.py | deps
+	$(PYTHON) channel/make_channel.py --output $@
 
 # TESTS
 test: deps all $(TEST_TARGETS)

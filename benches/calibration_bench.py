@@ -1,5 +1,6 @@
 """Calibration bench: replica and comparator decks, their runs and their reductions."""
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -16,6 +17,7 @@ ZQ_OHM = 150.0
 PACKAGE_OHM = 0.1
 SEEDS = range(1, 9)
 SEED_SPAN_V = 0.016          # seed offsets about the nominal one, over three times their sigma
+SEED_WORKERS = 2             # seed decks run side by side, one ngspice thread each
 RESET = {"zc": 16, "fine": 32}
 SOLVER = ".options klu noopiter gminsteps=0"   # source stepping, the only fast start on the set copies
 FALLBACK_SOLVER = ".options klu"
@@ -166,6 +168,14 @@ def run_deck(folder, name, text, marker):
         if SOLVER not in text or "operating point" not in str(error):
             raise
         return run_once(folder, name + "_gmin", text.replace(SOLVER, FALLBACK_SOLVER), marker)
+
+
+def side_by_side(function, values):
+    """function(value) for every value, SEED_WORKERS at a time, in order. The first error is raised
+    once every run has ended."""
+    with concurrent.futures.ThreadPoolExecutor(SEED_WORKERS) as pool:
+        futures = [pool.submit(function, value) for value in values]
+    return [future.result() for future in futures]
 
 
 def run_once(folder, name, text, marker):
@@ -821,7 +831,8 @@ def seed_conductances(env, folder, base_netlist, crossings, seeds):
         start = text.replace("\nop\n", "\nset filetype=ascii\nop\nwrite %s all\n" % raw, 1)
         logs = {0: run_deck(folder, "seed0_sel%d" % sel, start, "replica_states_done")}
         nodesets = "\n".join(nodeset_lines(read_op(pathlib.Path(folder) / raw)))
-        for seed in seeds:
+
+        def seed_run(seed):
             try:
                 lines, _ = mismatch.flatten(nominal, seed)
             except mismatch.NetlistError as error:
@@ -829,12 +840,14 @@ def seed_conductances(env, folder, base_netlist, crossings, seeds):
             deck = "\n".join(lines) + "\n"
             name = "seed%d_sel%d" % (seed, sel)
             try:
-                logs[seed] = run_once(folder, name, deck.replace(SOLVER, FALLBACK_SOLVER + "\n" + nodesets),
-                                      "replica_states_done")
+                return run_once(folder, name, deck.replace(SOLVER, FALLBACK_SOLVER + "\n" + nodesets),
+                                "replica_states_done")
             except BenchError as error:
                 if "operating point" not in str(error):
                     raise
-                logs[seed] = run_deck(folder, name + "_start", deck, "replica_states_done")
+                return run_deck(folder, name + "_start", deck, "replica_states_done")
+
+        logs.update(zip(seeds, side_by_side(seed_run, seeds)))
         for seed, log in logs.items():
             state = parse_states(log).get("seed")
             if state is None:
@@ -951,10 +964,11 @@ def tables(env, folder, part="all", bench=False):
         except (IndexError, ValueError):
             raise BenchError("replica.tab gives no nominal cmp_offset_v")
         conductance = seed_conductances(env, folder, base, crossings, SEEDS)
+        offsets = side_by_side(lambda seed: run_offset(env, folder, "offset_seed%d" % seed, cm, 16, seed=seed,
+                                                       expect=offset, span=SEED_SPAN_V), SEEDS)
         entries = {}
-        for seed in SEEDS:
-            entries[seed] = {"cmp_offset_v": run_offset(env, folder, "offset_seed%d" % seed, cm, 16, seed=seed,
-                                                        expect=offset, span=SEED_SPAN_V),
+        for seed, seed_offset in zip(SEEDS, offsets):
+            entries[seed] = {"cmp_offset_v": seed_offset,
                              "g_scale": {name: conductance[seed][name] / conductance[0][name] for name in ELEMENTS}}
         result["seeds"] = entries
         (folder / "replica.tab").write_text("\n".join(lines + seed_lines(entries)) + "\n")

@@ -233,13 +233,17 @@ tables() {
         copied levels step dj
     else
         mkdir -p "$tables/serializer" "$tables/driver"
+        # The serializer and driver runs are independent and run side by side.
         (cd "$root" && SIGNOFF_DIR="$tables/serializer" SERIALIZER_DJ_ONLY=1 bash benches/serializer.sh) \
-            > "$tables/serializer/serializer.log" 2>&1 || fail "serializer bench failed, see $tables/serializer/serializer.log"
+            > "$tables/serializer/serializer.log" 2>&1 &
+        local serializer=$! driver_status=0 serializer_status=0
+        (cd "$root" && bash benches/driver_tables.sh "$tables/driver" "$dir/codes.txt") \
+            > "$tables/driver/driver_tables.log" 2>&1 || driver_status=$?
+        wait "$serializer" || serializer_status=$?
+        [ "$serializer_status" -eq 0 ] || fail "serializer bench failed, see $tables/serializer/serializer.log"
+        [ "$driver_status" -eq 0 ] || fail "driver tables failed, see $tables/driver/driver_tables.log"
         need "$tables/serializer/dj.tab"
         cp "$tables/serializer/dj.tab" "$tables/"
-
-        (cd "$root" && bash benches/driver_tables.sh "$tables/driver" "$dir/codes.txt") \
-            > "$tables/driver/driver_tables.log" 2>&1 || fail "driver tables failed, see $tables/driver/driver_tables.log"
         need "$tables/driver/levels.tab" "$tables/driver/step.tab"
         cp "$tables/driver/levels.tab" "$tables/driver/step.tab" "$tables/"
     fi

@@ -89,16 +89,28 @@ else
     run dc.sp dc.log driver_dc_done
     cpu_mark dc_nominal
 
+    # Two rows of seeds, odd and even, run side by side.
     seed_decks levels $(seq 1 $seeds)
-    for seed in $(seq 1 $seeds); do
-        run seed$seed/dc_levels.sp seed$seed/dc_levels.log driver_dc_done
-    done
+    seed_row() {
+        for seed in "$@"; do
+            run seed$seed/dc_levels.sp seed$seed/dc_levels.log driver_dc_done
+        done
+    }
+    seed_row $(seq 1 2 $seeds) &
+    odd=$!
+    seed_row $(seq 2 2 $seeds)
+    wait $odd || exit 1
     cpu_mark dc_seeds
 
-    # The trim states run on the seed whose levels lie furthest from 50 ohm.
+    # The trim states run on the seed whose levels lie furthest from 50 ohm, those of
+    # c10 and of c01 side by side.
     worst=$(python3 "$helper" worst_seed "$SIGNOFF_VDD" $seeds) || exit 1
-    seed_decks trim $worst
-    run seed$worst/dc_trim.sp seed$worst/dc_trim.log driver_dc_done
+    seed_decks trim_upper $worst
+    seed_decks trim_lower $worst
+    run seed$worst/dc_trim_upper.sp seed$worst/dc_trim_upper.log driver_dc_done &
+    upper=$!
+    run seed$worst/dc_trim_lower.sp seed$worst/dc_trim_lower.log driver_dc_done
+    wait $upper || exit 1
     python3 "$helper" measure_seeds "$SIGNOFF_VDD" $seeds $worst || exit 1
     cpu_mark dc_trim
 fi

@@ -96,7 +96,8 @@ def deck_dc(args):
 
 
 def dc_text(args):
-    """The DC states of one part: all, levels (the first four) or trim (the others)."""
+    """The DC states of one part: all, levels (the first four), trim (the others), or
+    trim_upper and trim_lower (the trim states of c10, then of c01)."""
     part = args[5] if len(args) > 5 else "all"
     if part not in PARTS:
         raise SystemExit("no DC part %r" % part)
@@ -152,7 +153,9 @@ def state_sources(codes):
     return [table.index(state) for state in table]
 
 
-PARTS = {"all": lambda number: True, "levels": lambda number: number < 4, "trim": lambda number: number >= 4}
+PARTS = {"all": lambda number: True, "levels": lambda number: number < 4, "trim": lambda number: number >= 4,
+         "trim_upper": lambda number: 4 <= number < 36, "trim_lower": lambda number: number >= 36}
+TRIM_PARTS = ("trim_upper", "trim_lower")   # the worst seed's trim states, as two decks run side by side
 
 
 def cases(codes):
@@ -465,13 +468,14 @@ def measure_seeds(args):
     results = {seed: seed_levels(seed, vdd) for seed in range(1, seeds + 1)}
     if worst_seed(seeds, results) != worst:
         raise SystemExit("seed %d ran the trim states, but seed %d is the worst" % (worst, worst_seed(seeds, results)))
-    sigmas = {seed_sigma(seed) for seed in range(1, seeds + 1)} | {seed_sigma(worst, "trim")}
+    sigmas = {seed_sigma(seed) for seed in range(1, seeds + 1)} | {seed_sigma(worst, part) for part in TRIM_PARTS}
     if len(sigmas) != 1:
         raise SystemExit("the seeds were drawn with different sigmas: %s" % sorted(sigmas))
 
     # the trim states must see the same draws and codes as the seed's level states
-    if circuit("seed%d/dc_trim.sp" % worst) != circuit("seed%d/dc_levels.sp" % worst):
-        raise SystemExit("seed %d: the trim deck is not the circuit of its level deck" % worst)
+    for part in TRIM_PARTS:
+        if circuit("seed%d/dc_%s.sp" % (worst, part)) != circuit("seed%d/dc_levels.sp" % worst):
+            raise SystemExit("seed %d: the %s deck is not the circuit of its level deck" % (worst, part))
     codes = read_codes("seed%d/codes.txt" % worst)
     raw = read_states("seed%d/case%%03d.raw" % worst, len(states(codes)), state_sources(codes))
     trim_impedances, trim_drops, eye, trim = trim_results(raw, vdd, results[worst][0])

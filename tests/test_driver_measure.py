@@ -593,7 +593,8 @@ def test_sets_deck_states(tmp_path):
 
 # DC PARTS
 
-@pytest.mark.parametrize("part, first, last, count", [("all", 0, 67, 66), ("levels", 0, 3, 4), ("trim", 4, 67, 62)])
+@pytest.mark.parametrize("part, first, last, count", [("all", 0, 67, 66), ("levels", 0, 3, 4), ("trim", 4, 67, 62),
+                                                      ("trim_upper", 4, 35, 31), ("trim_lower", 36, 67, 31)])
 def test_dc_deck_parts(tmp_path, part, first, last, count):
     path = tmp_path / "codes.txt"
     path.write_text(CODES)
@@ -643,7 +644,8 @@ def write_seeds(folder, impedance=None, level=None, drops=None, worst=None, note
                     impedance=lambda *state, seed=seed: impedance(seed, *state), drops=drops.get(seed))
         seed_note(place, seed, **notes.get(seed, {}))
         if seed == worst:
-            seed_note(place, seed, "trim", **notes.get(-seed, {}))
+            for part in driver_dc.TRIM_PARTS:
+                seed_note(place, seed, part, **notes.get(-seed, {}))
     return folder
 
 
@@ -734,7 +736,8 @@ def test_seeds_fet_drop(tmp_path, monkeypatch, capsys, seed, point):
 
 def test_seeds_wrong_trim_seed(tmp_path, monkeypatch, capsys):
     bench = write_seeds(tmp_path, impedance=lambda seed, index, *codes: 52.0 if seed == 4 else 50.0, worst=4)
-    seed_note(bench / "seed2", 2, "trim")
+    for part in driver_dc.TRIM_PARTS:
+        seed_note(bench / "seed2", 2, part)
     assert_fails(measure_seeds, bench, monkeypatch, capsys, 2)
     measure_seeds(bench, monkeypatch, capsys, 4)
 
@@ -742,7 +745,7 @@ def test_seeds_wrong_trim_seed(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("damage", [
     "no seed folder", "missing level raw", "missing trim raw", "missing codes", "garbled codes", "truncated raw",
     "no note", "no trim note", "note of another seed", "note of the replica stream", "other sigma", "no instances",
-    "levels out of order", "trim draws differ", "trim deck cut",
+    "levels out of order", "trim draws differ", "trim deck cut", "no lower trim note", "lower trim draws differ",
 ])
 def test_seeds_damaged(tmp_path, monkeypatch, capsys, damage):
     bench = write_seeds(tmp_path, impedance=lambda seed, index, *codes: 52.0 if seed == 3 else 50.0, worst=3)
@@ -763,20 +766,24 @@ def test_seeds_damaged(tmp_path, monkeypatch, capsys, damage):
     elif damage == "no note":
         (bench / "seed5" / "dc_levels.sp").unlink()
     elif damage == "no trim note":
-        (bench / "seed3" / "dc_trim.sp").write_text("* driver DC bench\n.include cells.spice\n")
+        (bench / "seed3" / "dc_trim_upper.sp").write_text("* driver DC bench\n.include cells.spice\n")
+    elif damage == "no lower trim note":
+        (bench / "seed3" / "dc_trim_lower.sp").unlink()
     elif damage == "note of another seed":
         seed_note(bench / "seed5", 4)
     elif damage == "note of the replica stream":
         (bench / "seed2" / "dc_levels.sp").write_text(
             "* driver DC bench\n* mismatch: seed 2, sigma 15 mV, 1958 transistor instances\n")
     elif damage == "other sigma":
-        seed_note(bench / "seed3", 3, "trim", sigma=10.0)
+        seed_note(bench / "seed3", 3, "trim_upper", sigma=10.0)
     elif damage == "no instances":
         seed_note(bench / "seed8", 8, instances=0)
     elif damage == "trim draws differ":
-        seed_note(bench / "seed3", 3, "trim", draw="-1.5e-02")
+        seed_note(bench / "seed3", 3, "trim_upper", draw="-1.5e-02")
+    elif damage == "lower trim draws differ":
+        seed_note(bench / "seed3", 3, "trim_lower", draw="-1.5e-02")
     elif damage == "trim deck cut":
-        path = bench / "seed3" / "dc_trim.sp"
+        path = bench / "seed3" / "dc_trim_lower.sp"
         path.write_text(path.read_text().split(".control")[0])
     else:
         write_bench(bench / "seed2", level=level_model(upper_nominal=0.25))

@@ -97,6 +97,8 @@ module tb_logic;
   int    trace_step = 0;
   bit    model_missing = 1'b0;
   realtime monitor_changed = 0;
+  int    cal_cycles = 0;              // ck1g cycles with cal_busy, since the last start
+  int    train_cycles = 0;
   logic [15:0] pattern_list [2] = '{16'ha5a5, 16'h5a5a};
 
   function automatic real now_ns();
@@ -224,8 +226,14 @@ module tb_logic;
   endtask
 
   // CALIBRATION AND TRAINING
+  always @(posedge ck1g) begin
+    if (dut.cal_busy) cal_cycles++;
+    if (dut.train_busy) train_cycles++;
+  end
+
   task automatic calibrate(output logic [15:0] status);
     int count;
+    cal_cycles = 0;
     reg_write(CONTROL, START_CAL);
     count = 0;
     do begin
@@ -238,6 +246,7 @@ module tb_logic;
 
   task automatic train(output logic [15:0] status);
     int count;
+    train_cycles = 0;
     reg_write(CONTROL, START_TRAIN);
     count = 0;
     do begin
@@ -341,6 +350,7 @@ module tb_logic;
     reg_read(TRAIN_STEPS, steps);
     $display("  trained c10 %0d c01 %0d in %0d steps, rlm %.1f %%", c10, c01, steps,
              100.0 * km_dpi_rlm());
+    $display("  busy for %0d ck1g cycles in calibration, %0d in training", cal_cycles, train_cycles);
     check(status[TRAIN_DONE] && !status[TRAIN_TIMED_OUT] && !status[TRAIN_CLAMP],
           $sformatf("training status %h", status));
     check(km_dpi_rlm() >= 0.95, $sformatf("rlm %.1f %% after training", 100.0 * km_dpi_rlm()));

@@ -41,3 +41,13 @@ The lane's nominal chain is the first four rows, 102 to 123 s. With more load on
 ## Sharing between benches
 
 In one sign-off run the lane, model and driver benches each ran the same replica tables and calibration at a corner, and the lane and model benches the same link tables as well. The last CI run spent about 170 CPU seconds a corner on the lane's chain and 50 s on the driver's, all of it a repeat of the model bench's stages. The chain now keeps each stage's products (the tables folder, the params, the codes and the logic runs) in the run's own `chain-cache` folder beside `spec`, keyed by the corner's header, the cells that the stage simulates, the logic bench, the bench scripts and the stages before it. Each bench's netlist names its bench and holds only its own cells, so a stage keys on the subcircuits that its decks reach (`benches/netlist_key.py`), without comments and repeated definitions: the replica, calibration and seed stages on the replica, the comparator and the pad, the link tables on every cell. The first CI run with the cache keyed the whole netlist file and shared nothing, 162 CPU minutes in all. A chain that finds its key takes a copy, and one that finds the key locked waits for the chain that is computing it. The seed tables are keyed by the nominal replica table alone, so the driver bench's seeds (after calibration) and the model bench's (after the link tables) are run once. The folder is emptied with the run, faults run in their own folders, and a chain given other tables or another logic bench takes no copy. `cpu.txt` shows a copied stage as 0.0 s, and the chain's log names the entry it copied.
+
+## Side by side within a bench
+
+The planted faults run after the sign-off rows, each in its own copy with two of the eight cores, so a fault's three corners run as two rounds. In the CI run of commit d9c76c8 the replica fault's driver bench took 5 to 5.5 minutes a corner and the fault 10 minutes, the trim-order fault's model bench about 4 minutes a corner and the fault 8 minutes, while four to six cores stood idle. Within a bench the runs that do not depend on each other now run side by side:
+
+- the chain's link tables run the serializer's DJ deck beside the driver tables,
+- the replica seed tables run two seed decks and two offset searches at a time,
+- the driver bench runs its seed decks as two rows (odd and even seeds), and the worst seed's trim states as two decks (c10, then c01).
+
+Every deck is the one that ran before, one ngspice thread each. At tt_25c the driver bench gave every figure as before (figures compared line by line with the CI run) in 3 min 11 s of wall time for 4.6 CPU minutes, and the model bench every figure as before in 2 min 38 s for 3.6 CPU minutes, each with the other benches' stages not cached and one other job on the machine.
