@@ -257,8 +257,8 @@ the same decision took 1.61 ns at 0 °C against 0.29 ns at 100 °C, and 0.57 ns 
 0.20 V of common mode. Every comparison that calibration makes sits at 0.3 V of
 common mode or more, or has a large input, and each of those decided in under
 0.2 ns at this crossing. The circuit was not changed: a PMOS or complementary input
-pair would serve 0.17 V cold. The case stands in ``signoff/pending``
-(crossed_comparator_cold), and the note ``crossed-comparator-cold`` has the figures.
+pair would serve 0.17 V cold. The case is one of the datasheet's limitations, and
+the note ``crossed-comparator-cold`` has the figures.
 
 Driver at slow and cold. The first run stopped on seed 4, whose operating point at
 the fourth level was lost by source stepping under KLU (a singular matrix at a node
@@ -282,8 +282,9 @@ one phase and closes on the falling edge of the phase before, so a duty cycle aw
 apart by 250 ps times the duty error. The 3 ps skew alone, on the previous clocking,
 left the decode skew at 2.18 ps. The lane was not run with these clocks. Windows built
 from rising edges alone, or a duty-cycle limit of about 48.8 to 51.2 % at c0..c270,
-would close it. The case stands in ``signoff/pending`` (mux4_duty), and the note
-``crossed-clock-duty`` has the runs that separate skew from duty.
+would close it. The datasheet states the duty cycle that the phases need among its
+limitations, and the note ``crossed-clock-duty`` has the runs that separate skew
+from duty.
 
 The smaller margins elsewhere:
 

@@ -114,6 +114,14 @@ time-out flag and the reset codes. A search that reaches an end code stops there
 with its clamp flag, and a search that takes more than CAL_BUDGET decisions stops
 with its time-out flag.
 
+A decision therefore takes CAL_WAIT plus three ck1g cycles, and the whole
+calibration is a few hundred decisions long. In the logic bench (Verilator, the
+model's parameter files of the three corners in ``tests/cases/model``) the logic
+stayed busy for 2,560 ck1g cycles at tt, 3,540 at ss and 2,240 at ff, that is 2.2
+to 3.5 us at 1 GHz, and for 1,620 to 3,660 cycles in the cases with a 20 mV
+comparator offset or one beyond the trim range. The driver's own codes follow the
+codes under search, so its impedance moves while calibration runs.
+
 Training
 --------
 
@@ -125,6 +133,51 @@ the smallest eye. A step that lowers the smallest eye is undone. Training ends w
 no step is left, after TRAIN_BUDGET steps, or at a code's end, with a flag for
 each. The monitor is the model's in every run so far, and the transistor slice has
 no optical monitor of its own.
+
+A step reads the four levels, each once the monitor has answered after the change
+of mon_sel or of a code. Training took 6 to 8 steps and 638 to 731 ck1g cycles in
+the logic bench, whose monitor answers 20 cycles after a change, so a reading cost
+about 23 cycles. With a real monitor the training time is about four readings a
+step times the monitor's response time, and TRAIN_TIMEOUT must cover one reading.
+
+Modes
+-----
+
+The slice has no mode pins. The logic's CONTROL register selects what runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - entered by
+     - txp, txn
+     - replica
+   * - reset
+     - rst_n low
+     - level 00, reset codes
+     - off (cal_sel = 0)
+   * - PRBS
+     - CONTROL bit 2 set, its reset value
+     - PRBS7 (x^7 + x^6 + 1), 32 bits a word
+     - off
+   * - idle
+     - CONTROL bit 2 cleared
+     - level 00
+     - off
+   * - calibration
+     - CONTROL bit 0 written with 1
+     - the codes under search
+     - one path at a time
+   * - training
+     - CONTROL bit 1 written with 1, PRBS running
+     - PRBS7 at the codes under training
+     - off
+
+After reset the slice sends PRBS7 at the reset codes. The usual start is a
+calibration, then a training with PRBS running, after which the codes stay as
+trained. Codes written through the registers take effect at once. A calibration
+starts from the reset codes whatever was written, and a training starts from the
+c10 and c01 in place.
 
 Ports
 -----
@@ -317,6 +370,27 @@ tables).
      - 40, 17
      - 12, 13
      - 15
+
+Channel and modulator
+---------------------
+
+Every figure at the far pad is measured through the project's own channel model,
+a package of about 10 mm and a board trace of about 15 mm as one coupled 100 ohm
+line with 150 ps of delay (``channel/make_channel.py``, which writes
+``channel/channel.sp``). Its differential insertion loss between matched ends is
+0.74 dB at 1 GHz, 1.83 dB at 4 GHz and 3.0 dB at 8 GHz (analytic S21, printed by
+``python3 channel/make_channel.py --print-loss``). The ladder's AC response is
+checked against that S21 and its pulse response against an inverse FFT of it in
+``make test``. No compliance with a standard is claimed.
+
+.. image:: plots/channel_loss.png
+
+Each end has 150 fF of pad and ESD on each pin. The near pad is the slice's own
+``esd_pad`` and spreads with the corner's cscale, while the far pad and the
+modulator's 100 ohm differential termination do not. The modulator is a
+quadrature-biased Mach-Zehnder, P = (1 + sin(pi V / Vpi)) / 2, with V the far-pad
+differential voltage and Vpi = 0.908 V, twice the outer swing that the lane
+delivers at tt, so that the outer levels sit at +-pi/4.
 
 Simulation conditions
 ---------------------
@@ -561,10 +635,7 @@ The block benches were also run at the crossings that the specification's ranges
 allow (ss at 0 °C, ff at 100 °C and 0.665 V, the passives at -15 % with ss and
 +15 % with ff, and skewed clocks at ss), outside CI, by ``make crossed`` (serializer,
 driver and calibration benches, schematic). Every row was met where it was
-measured. At ss and 0 °C the calibration bench stops, because the comparator takes
-1.61 ns to decide 1 mV at 0.17 V of common mode, below every comparison that
-calibration makes. A 48/52 duty cycle on the four clock phases moves the decode's
-MSB to LSB skew to 5.1 ps at ss. Both stand in ``signoff/pending``, and
+measured, except at ss and 0 °C, where the calibration bench stops (below), and
 ``doc/crossed_corners.rst`` has the tables.
 
 With every wire load doubled the lane carries PRBS7 without error at the three
@@ -580,8 +651,31 @@ wide at 1e-12, an estimate with an assumed 0.3 ps rms of random jitter and
 
 .. image:: plots/bathtub_ss.png
 
-Not yet built
--------------
+Limitations
+-----------
 
-The logic has not been through the kit's OpenROAD flow, and its planted fault is
-not built. These items stand in ``signoff/pending``.
+- Every figure is pre-layout: schematics with estimated wire loads, and no
+  extracted parasitics. The lane carries PRBS7 at twice the wire-load estimate and
+  the serializer fails at three times (``doc/wire_study.rst``).
+- The quarter-rate phases need a duty cycle close to 50 %. A window of the mux4
+  opens on one phase's rising edge and closes on the previous phase's falling
+  edge, so each 1 % of duty error moves rising outputs against falling ones by
+  about 2.5 ps. At 48 % and 52 % the decode's MSB to LSB skew reached
+  5.1 and 5.4 ps at ss_100c, against the 2 ps that the eye-width budget holds for
+  it (serializer bench, schematic, ``make crossed``). The serializer's rows were
+  met in both runs.
+- At ss and 0 °C, outside the three corners of CI, the comparator takes 1.61 ns to
+  decide 1 mV at 0.17 V of common mode, against the 1 ns for which the logic holds
+  cmp_ck high, so the calibration bench stops there and its rows are not judged.
+  Every comparison that calibration makes sits at 0.3 V of common mode or above
+  and decides in under 0.2 ns at that crossing. A PMOS or complementary input pair
+  would serve the lower common mode.
+- A driver FET drops up to 114 mV at ss_100c (worst of the nominal case and the
+  mismatch seeds, driver bench), somewhat above the 0.1 V that the ballast
+  resistors were sized for. The impedance rows are met at every level and trim
+  code.
+- 254 bits at each corner show that the lane carries the pattern and prove no low
+  error rate. ngspice's devices are silent in transient, so every error-rate
+  figure is a model estimate with the jitter and noise that it assumes.
+- The optical monitor of training is the model's. The slice has no monitor of
+  its own.

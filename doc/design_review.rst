@@ -52,9 +52,9 @@ description below.
        search at the end of its range clamps and flags.
      - Model bench over eight mismatch seeds at every corner (row
        rlm_trained, and no fine search ending at a range end), and logic bench
-       cases offset_positive, offset_negative and offset_beyond_trim. The
-       driver bench's own mismatch seeds are not built yet (rows driver_seeds
-       and driver_sigma, pending).
+       cases offset_positive, offset_negative and offset_beyond_trim. Driver
+       bench over the nominal case and eight mismatch seeds at every corner
+       (rows driver_seeds, driver_sigma and the impedance rows).
    * - DR4
      - A 6-bit DAC spanning 0 to VDD wastes its codes below threshold, and at
        ff half a step is about 2% of 50 ohm.
@@ -320,5 +320,6 @@ the row names fewer corners.
      - Driver bench, worst-impedance seed (99.45 to 99.80 %).
 
 The crossed corners are not rows of the configuration. ``make crossed`` runs the
-block benches there (``doc/crossed_corners.rst``), and its two findings stand in
-``signoff/pending``.
+block benches there (``doc/crossed_corners.rst``), and its two findings are
+written into the datasheet's limitations: the duty cycle that the quarter-rate
+phases need, and the comparator's low common mode at ss and 0 °C.
