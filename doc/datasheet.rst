@@ -135,9 +135,10 @@ each. The monitor is the model's in every run so far, and the transistor slice h
 no optical monitor of its own.
 
 A step reads the four levels, each once the monitor has answered after the change
-of mon_sel or of a code. Training took 6 to 8 steps and 638 to 731 ck1g cycles in
-the logic bench, whose monitor answers 20 cycles after a change, so a reading cost
-about 23 cycles. With a real monitor the training time is about four readings a
+of mon_sel or of a code, and then takes three cycles to form the eyes, order them
+and decide. Training took 6 or 7 steps and 652 to 747 ck1g cycles in the logic
+bench, whose monitor answers 20 cycles after a change, so a reading cost about 23
+cycles. With a real monitor the training time is about four readings a
 step times the monitor's response time, and TRAIN_TIMEOUT must cover one reading.
 
 Modes
@@ -643,7 +644,9 @@ corners, with its worst eye at 0.554 UI (tt), 0.576 UI (ss) and 0.588 UI (ff), a
 every serializer retiming stage keeps at least 55 ps (``make wires``, lane and
 serializer benches, schematic, made with the lane decks' earlier 1 Gohm node shunt;
 the CI run above gives 0.576 UI at ss on the present decks). At three times the estimate
-the serializer fails at ss (``doc/wire_study.rst``).
+the serializer fails at ss (``doc/wire_study.rst``, ``make wire-scan``).
+
+.. image:: plots/wire_margin.png
 
 The model's bathtub at ss_100c (``make bathtub``) gives the worst eye 0.554 UI
 wide at 1e-12, an estimate with an assumed 0.3 ps rms of random jitter and

@@ -31,7 +31,7 @@ module kahlevel_train #(
   // ignored for this many cycles after one
   localparam logic [3:0] GUARD_CYCLES = 4'd8;
 
-  typedef enum logic [1:0] {IDLE, GUARD, LISTEN, DECIDE} state_t;
+  typedef enum logic [2:0] {IDLE, GUARD, LISTEN, EYES, ORDER, DECIDE} state_t;
 
   state_t             state;
   logic [3:0]         guard_count;
@@ -48,10 +48,18 @@ module kahlevel_train #(
   logic [4:0]         start_c01;
 
   // EYES
+  // The eyes, their minimum and their order are registered in two steps ahead of the
+  // decision, which keeps each step inside one ck1g cycle at the slow corner.
   logic signed [16:0] eye_low;
   logic signed [16:0] eye_middle;
   logic signed [16:0] eye_upper;
   logic signed [16:0] minimum;
+  logic               middle_largest;
+  logic               low_below_upper;
+  logic               upper_below_low;
+  logic               low_within_middle;   // eye_low <= eye_middle
+  logic               upper_within_middle;
+  logic               middle_below_low;
   logic               better;
   logic               move_c10;
   logic               move_c01;
@@ -63,18 +71,11 @@ module kahlevel_train #(
   logic [5:0]         next_c01;
   logic               out_of_range;
 
-  assign eye_low    = $signed({1'b0, power[1]}) - $signed({1'b0, power[0]});
-  assign eye_middle = $signed({1'b0, power[2]}) - $signed({1'b0, power[1]});
-  assign eye_upper  = $signed({1'b0, power[3]}) - $signed({1'b0, power[2]});
-
   // The middle eye largest: both middle levels toward zero. Then the level beside the
   // smaller outer eye toward zero. A middle eye below both outer eyes takes the level
   // beside the larger outer eye outward. A step of both that lowers the smallest eye is
   // undone and the single step tried from the best codes instead.
   always_comb begin
-    minimum = eye_low;
-    if (eye_middle < minimum) minimum = eye_middle;
-    if (eye_upper < minimum)  minimum = eye_upper;
     better = !have_best || minimum >= best_minimum;
 
     base_c10 = better ? c10 : best_c10;
@@ -86,18 +87,18 @@ module kahlevel_train #(
     if (!better) begin
       move_c10 = last_both && best_upper_smaller;
       move_c01 = last_both && !best_upper_smaller;
-    end else if (eye_middle > eye_low && eye_middle > eye_upper) begin
+    end else if (middle_largest) begin
       move_c10 = 1'b1;
       move_c01 = 1'b1;
-    end else if (eye_low < eye_upper) begin
-      move_c01 = eye_low <= eye_middle;
-      move_c10 = eye_low > eye_middle;
-      outward  = eye_low > eye_middle;
-    end else if (eye_upper < eye_low) begin
-      move_c10 = eye_upper <= eye_middle;
-      move_c01 = eye_upper > eye_middle;
-      outward  = eye_upper > eye_middle;
-    end else if (eye_middle < eye_low) begin
+    end else if (low_below_upper) begin
+      move_c01 = low_within_middle;
+      move_c10 = !low_within_middle;
+      outward  = !low_within_middle;
+    end else if (upper_below_low) begin
+      move_c10 = upper_within_middle;
+      move_c01 = !upper_within_middle;
+      outward  = !upper_within_middle;
+    end else if (middle_below_low) begin
       move_c10 = 1'b1;
       move_c01 = 1'b1;
       outward  = 1'b1;
@@ -121,6 +122,16 @@ module kahlevel_train #(
       wait_count         <= '0;
       valid_sync         <= '0;
       power              <= '0;
+      eye_low            <= '0;
+      eye_middle         <= '0;
+      eye_upper          <= '0;
+      minimum            <= '0;
+      middle_largest     <= 1'b0;
+      low_below_upper    <= 1'b0;
+      upper_below_low    <= 1'b0;
+      low_within_middle  <= 1'b0;
+      upper_within_middle <= 1'b0;
+      middle_below_low   <= 1'b0;
       have_best          <= 1'b0;
       best_minimum       <= '0;
       best_c10           <= LEVEL_RESET;
@@ -175,7 +186,7 @@ module kahlevel_train #(
           if (valid_sync[1]) begin
             power[mon_sel] <= mon_value;
             if (mon_sel == 2'd3) begin
-              state <= DECIDE;
+              state <= EYES;
             end else begin
               mon_sel     <= mon_sel + 2'd1;
               guard_count <= GUARD_CYCLES;
@@ -192,6 +203,26 @@ module kahlevel_train #(
             wait_count <= wait_count - 16'd1;
           end
 
+        EYES: begin
+          eye_low    <= $signed({1'b0, power[1]}) - $signed({1'b0, power[0]});
+          eye_middle <= $signed({1'b0, power[2]}) - $signed({1'b0, power[1]});
+          eye_upper  <= $signed({1'b0, power[3]}) - $signed({1'b0, power[2]});
+          state      <= ORDER;
+        end
+
+        ORDER: begin
+          if (eye_middle < eye_low && eye_middle < eye_upper) minimum <= eye_middle;
+          else if (eye_upper < eye_low)                       minimum <= eye_upper;
+          else                                                minimum <= eye_low;
+          middle_largest      <= eye_middle > eye_low && eye_middle > eye_upper;
+          low_below_upper     <= eye_low < eye_upper;
+          upper_below_low     <= eye_upper < eye_low;
+          low_within_middle   <= eye_low <= eye_middle;
+          upper_within_middle <= eye_upper <= eye_middle;
+          middle_below_low    <= eye_middle < eye_low;
+          state               <= DECIDE;
+        end
+
         // STEP OR STOP
         // A step that leaves the smallest eye as it was is kept, so that one code can
         // move while the two outer eyes are equal.
@@ -202,7 +233,7 @@ module kahlevel_train #(
             best_minimum       <= minimum;
             best_c10           <= c10;
             best_c01           <= c01;
-            best_upper_smaller <= eye_upper < eye_low;
+            best_upper_smaller <= upper_below_low;
           end
           if (!moving || steps == budget || out_of_range) begin
             c10         <= base_c10;
