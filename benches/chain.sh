@@ -3,7 +3,8 @@
 # DIR is the chain's folder (default $SIGNOFF_DIR), and the stages default to nominal:
 #   replica      replica and comparator tables, nominal
 #   calibrate    logic run on the replica alone, codes after calibration to codes.txt
-#   tables       serializer, channel and driver tables, the driver's at codes.txt
+#   tables       serializer, channel and driver tables, the driver's at codes.txt; the
+#                serializer's DJ run needs no codes, and a nominal chain starts it first
 #   params       params.txt from the tables
 #   run          logic run, nominal, calibration and training, to codes.txt
 #   seeds        replica tables of the mismatch seeds, params.txt again, logic runs of seeds 1 to 8
@@ -51,14 +52,18 @@ need() {
 # the run's chain-cache folder, keyed by the corner's header, the cells that the stage
 # simulates, the logic bench, the bench scripts and the stages before it, and a later chain with the same
 # key takes a copy in place of the block runs. The folder goes with the run, so nothing carries over to the
-# next one. A chain given other tables or another logic bench takes no copy.
+# next one. A planted fault's run uses the cache of the run that it belongs to, where a stage
+# whose cells the fault leaves alone finds its key. A chain given other tables or another
+# logic bench takes no copy.
 cache=
+SERIALIZER_CELLS="clkbuf div2 mux2 mux4 dff decode BUFx2_ASAP7_75t_L DFFHQNx1_ASAP7_75t_L"
 if [ -z "${CHAIN_TABLES:-}" ] && [ -z "${LOGIC_BENCH:-}" ] && [[ ${SIGNOFF_DIR:-} == */spec/*/* ]]; then
     for file in "${SIGNOFF_HEADER:-}" "${SIGNOFF_NETLIST:-}"; do
         [ -f "$file" ] || fail "no $file to key the stage cache"
     done
     [ -f "$bench" ] || fail "$bench is missing: run make all"
-    cache=${SIGNOFF_DIR%/spec/*}/chain-cache
+    run_dir=${SIGNOFF_DIR%/spec/*}
+    cache=${run_dir%%/faults/*}/chain-cache
     mkdir -p "$cache"
     # The benches' netlists hold different sets of cells, so the replica's stages key on
     # the cells that its decks reach, and the others on every cell.
@@ -66,6 +71,10 @@ if [ -z "${CHAIN_TABLES:-}" ] && [ -z "${LOGIC_BENCH:-}" ] && [[ ${SIGNOFF_DIR:-
         fail "cannot key the replica's cells in $SIGNOFF_NETLIST"
     all_cells=$("$python" "$root/benches/netlist_key.py" "$SIGNOFF_NETLIST") ||
         fail "cannot key the cells in $SIGNOFF_NETLIST"
+    # A bench without the serializer's cells (the driver's) runs no DJ stage.
+    serializer_cells=$("$python" "$root/benches/netlist_key.py" "$SIGNOFF_NETLIST" $SERIALIZER_CELLS 2> /dev/null) ||
+        serializer_cells=
+
     sources=$( { cat "$SIGNOFF_HEADER" "$bench"
                  find "$root/lane" "$root/channel" "$root/benches" -maxdepth 1 -type f \
                      \( -name '*.sp' -o -name '*.py' -o -name '*.sh' \) | sort | xargs cat; } | sha256sum | cut -c1-16)
@@ -94,6 +103,12 @@ children_cpu() {
 measured() {
     local stage=$1
     shift
+    # The DJ run goes on in the background, and its CPU reaches this shell's count when
+    # it ends, inside the stage that runs then (the tables, as a rule), so it has no line.
+    if [ "$stage" = dj ]; then
+        "$@"
+        return
+    fi
     times > "$dir/times_before.txt"
     "$@"
     times > "$dir/times_after.txt"
@@ -112,6 +127,7 @@ keyed() {
     fi
     case $stage in
         replica|calibrate|replica_seeds|calibration_seeds) cells=$replica_cells ;;
+        dj) cells=$serializer_cells ;;
         *) cells=$all_cells ;;
     esac
     entry=$cache/$(echo "$sources $cells $key" | sha256sum | cut -c1-16)
@@ -226,26 +242,38 @@ origin() {
 }
 
 # LINK TABLES
+# The serializer's DJ run takes no codes, so a nominal chain starts it ahead of the
+# replica and waits for it at the tables.
+dj_run() {
+    mkdir -p "$dir/dj"
+    (cd "$root" && SIGNOFF_DIR="$dir/dj" SERIALIZER_DJ_ONLY=1 bash benches/serializer.sh) \
+        > "$dir/dj/serializer.log" 2>&1 || fail "serializer bench failed, see $dir/dj/serializer.log"
+    need "$dir/dj/dj.tab"
+}
+
+dj_job=
+start_dj() {
+    [ -z "${CHAIN_TABLES:-}" ] && [ -z "$dj_job" ] || return 0
+    [ -z "$cache" ] || [ -n "$serializer_cells" ] || fail "cannot key the serializer's cells in $SIGNOFF_NETLIST"
+    keyed dj dj dj dj_run &
+    dj_job=$!
+}
+
 tables() {
     need "$dir/codes.txt"
     if [ -n "${CHAIN_TABLES:-}" ]; then
         echo "chain: link tables taken from $CHAIN_TABLES, not from block runs" >&2
         copied levels step dj
     else
-        mkdir -p "$tables/serializer" "$tables/driver"
-        # The serializer and driver runs are independent and run side by side.
-        (cd "$root" && SIGNOFF_DIR="$tables/serializer" SERIALIZER_DJ_ONLY=1 bash benches/serializer.sh) \
-            > "$tables/serializer/serializer.log" 2>&1 &
-        local serializer=$! driver_status=0 serializer_status=0
+        start_dj
+        mkdir -p "$tables/driver"
+        local driver_status=0
         (cd "$root" && bash benches/driver_tables.sh "$tables/driver" "$dir/codes.txt") \
             > "$tables/driver/driver_tables.log" 2>&1 || driver_status=$?
-        wait "$serializer" || serializer_status=$?
-        [ "$serializer_status" -eq 0 ] || fail "serializer bench failed, see $tables/serializer/serializer.log"
+        wait "$dj_job" || fail "the serializer's DJ run failed, see $dir/dj/serializer.log"
         [ "$driver_status" -eq 0 ] || fail "driver tables failed, see $tables/driver/driver_tables.log"
-        need "$tables/serializer/dj.tab"
-        cp "$tables/serializer/dj.tab" "$tables/"
-        need "$tables/driver/levels.tab" "$tables/driver/step.tab"
-        cp "$tables/driver/levels.tab" "$tables/driver/step.tab" "$tables/"
+        need "$dir/dj/dj.tab" "$tables/driver/levels.tab" "$tables/driver/step.tab"
+        cp "$dir/dj/dj.tab" "$tables/driver/levels.tab" "$tables/driver/step.tab" "$tables/"
     fi
     "$python" "$root/benches/model_params.py" channel --folder "$tables/channel" --out "$tables/channel.tab" ||
         fail "channel step failed"
@@ -295,6 +323,7 @@ for stage in "$@"; do
             seed_tables
             staged calibration_seeds calibrate_seeds ;;
         nominal)
+            start_dj
             staged replica replica
             staged calibrate calibrate
             staged tables tables

@@ -3,6 +3,7 @@
 # FLOW_ROUTE=detailed runs the flow through detailed routing and times the extracted
 # result, as make flow does. The default, global, stops after global routing, which
 # keeps the two runs in CI (this bench and the hold-repair fault) inside its budget.
+# NUM_CORES sets the flow's threads, one unless given, since CI keeps every core busy.
 set -euo pipefail
 
 root=$PWD
@@ -29,7 +30,7 @@ esac
 
 # ROUTED FLOW
 status=0
-FLOW_ROUTE=$route /usr/bin/time -o flow_time.txt -f 'wall %e s, user %U s, system %S s' \
+FLOW_ROUTE=$route NUM_CORES=${NUM_CORES:-1} /usr/bin/time -o flow_time.txt -f 'wall %e s, user %U s, system %S s' \
     bash "$root/flow/run.sh" "$work" > flow.log 2>&1 || status=$?
 if [ $status -ne 0 ]; then
     tail -n 40 flow.log >&2

@@ -424,6 +424,9 @@ def build(args, part):
     if args.nodeset:
         lines.append(f'.include "{args.nodeset}"')
     lines += [
+        # Only what the measurement reads is kept, which spares ngspice storing every
+        # node at every time point (about 190 MB a run).
+        ".save v(outp) v(outn) i(vslice)",
         f".tran 0.5p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p",
         ".control",
         "set num_threads=1",

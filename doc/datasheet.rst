@@ -629,6 +629,63 @@ Training at tt_25c (model bench of the CI run, nominal case, as ``make training-
 
 .. image:: plots/training_trace.png
 
+Logic implementation
+--------------------
+
+The logic goes through the kit's stock OpenROAD flow for ASAP7 by one script
+(``flow/run.sh``): synthesis on the slow Liberty, a 25 % floorplan with two sites
+of padding beside each cell, placement, a clock tree for each of ck2g and ck1g,
+timing repair on the slow and fast Liberty together, then global and detailed
+routing. The constraints (``flow/kahlevel_logic.sdc``) hold ck2g at 500 ps and
+ck1g at 1,000 ps with a 5 % derate early and late on cells and nets. msb and lsb
+are timed against the falling edge of ck2g, at which the 2:1 muxes take them; the
+mux2 capture window (bench ``mux2_window``, schematic) needs them 19.4 ps ahead of
+that edge at ss_100c and lets them change 10 ps before it at ff_0c, and the
+constraints add 10 ps on each side for the ck2g wire. The register bus comes from
+outside registers on ck1g with a 20 ps minimum input delay. cmp_out, mon_valid and
+mon_value are read through two-flop synchronizers and are false paths.
+
+CI runs the script to global routing (bench ``flow``), and ``make flow`` runs the
+same script through detailed routing and extraction. Each times its result one
+corner at a time, the global route with the parasitics that OpenROAD estimates
+from its routes and the detailed route with the flow's extracted parasitics. The
+detailed route costs about 33 CPU minutes (12 minutes of wall time on 6 threads),
+which CI cannot carry twice, once for the rows and once for the hold-repair fault
+(``doc/notes/flow-run-time.md``). The make flow column is the run of commit
+ae9df77, the CI column the CI run named under measured figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - CI (global route)
+     - make flow (detailed route)
+     - limit
+   * - ck2g, ck1g period
+     - FLOWG_CLOCKS
+     - 0.5 ns, 1.0 ns
+     - 0.5 ns, 1.0 ns
+   * - derate, early and late
+     - 5 %
+     - 5 %
+     - 5 %
+   * - setup slack, slow / fast
+     - FLOWG_SETUP
+     - 39.5 / 117.6 ps
+     - 0
+   * - hold slack, slow / fast
+     - FLOWG_HOLD
+     - 37.7 / 16.6 ps
+     - 0
+   * - route violations
+     - FLOWG_VIOL (global overflow)
+     - 0 (detailed router)
+     - 0
+   * - cells without taps and fill, area
+     - FLOWG_CELLS
+     - 4,055 cells, 516 um2 at 29 % of the core
+     -
+
 Beyond the locked corners
 -------------------------
 

@@ -284,8 +284,8 @@ off-state legs at the pad, the tap share with fine legs that carry no tap, the
 switch resistance of the reference ladder and the kT/C noise of the
 comparator's hold capacitors.
 
-Rows closed over mismatch, the crossings and the wire loads
-----------------------------------------------------------
+Rows closed over mismatch, the crossings, the wire loads and the flow
+--------------------------------------------------------------------
 
 Each row below was met in the last CI run (``.ci/run`` on a clean clone, schematic
 benches and the model on their block tables), at tt_25c, ss_100c and ff_0c unless
@@ -318,6 +318,13 @@ the row names fewer corners.
        study (``doc/wire_study.rst``) has the other corners and the scan.
    * - rlm_linear (stretch)
      - Driver bench, worst-impedance seed (99.45 to 99.80 %).
+   * - flow_serial_clock, flow_word_clock, flow_derate, flow_setup_slow,
+       flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations
+     - Bench flow: the kit's stock OpenROAD flow to global routing, timed
+       one corner at a time. ``make flow`` runs the same script through
+       detailed routing and extraction (datasheet, logic implementation).
+       The planted fault flow_hold_repair, a flow script without hold
+       repair, fails flow_hold_fast.
 
 The crossed corners are not rows of the configuration. ``make crossed`` runs the
 block benches there (``doc/crossed_corners.rst``), and its two findings are

@@ -45,10 +45,8 @@ r1 a b 1k
 c1 a 0 150f
 .ends
 """
-SERIALIZER_CELLS = """.subckt mux4 a b
-r1 a b 10
-.ends
-"""
+SERIALIZER_CELLS = "".join(".subckt %s a b\nr1 a b 10\n.ends\n" % name for name in (
+    "clkbuf", "div2", "mux2", "mux4", "dff", "decode", "BUFx2_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L"))
 LOGIC = """#!/bin/bash
 echo "logic $*" >> "$CALLS"
 """
@@ -120,8 +118,32 @@ def test_fewer_cells_share_the_replica_stages_only(project):
     (project / "driver.spice").write_text("* The cells of bench driver\n" + REPLICA_CELLS)
     assert chain(project, "out/spec/driver/tt_25c", "calibration", netlist="driver.spice").returncode == 0
     assert calls(project).count("replica nominal") == 1
-    assert chain(project, "out/spec/lane/tt_25c", "nominal", netlist="driver.spice").returncode == 0
+    (project / "lane.spice").write_text(REPLICA_CELLS + SERIALIZER_CELLS.replace("r1 a b 10", "r1 a b 11", 1))
+    assert chain(project, "out/spec/lane/tt_25c", "nominal", netlist="lane.spice").returncode == 0
     assert calls(project).count("replica nominal") == 1
+    assert calls(project).count("serializer") == 2
+
+
+def test_nominal_chain_needs_the_serializer_cells(project):
+    (project / "driver.spice").write_text("* The cells of bench driver\n" + REPLICA_CELLS)
+    result = chain(project, "out/spec/lane/tt_25c", "nominal", netlist="driver.spice")
+    assert result.returncode != 0
+    assert "cannot key the serializer's cells" in result.stderr
+
+
+def test_fault_run_shares_the_stages_of_untouched_cells(project):
+    assert chain(project, "out/spec/model/tt_25c", "nominal").returncode == 0
+    # a planted fault in the replica runs its replica again, but not the serializer
+    (project / "patched.spice").write_text(REPLICA_CELLS.replace("100", "200") + SERIALIZER_CELLS)
+    result = chain(project, "out/faults/trim/run/spec/model/tt_25c", "nominal", netlist="patched.spice")
+    assert result.returncode == 0, result.stderr
+    assert calls(project).count("replica nominal") == 2
+    assert calls(project).count("serializer") == 1
+    assert (project / "out/faults/trim/run/spec/model/tt_25c/tables/dj.tab").exists()
+    assert not (project / "out/faults/trim/run/chain-cache").exists()
+    # a fault in a serializer cell runs the serializer again
+    (project / "retimed.spice").write_text(REPLICA_CELLS + SERIALIZER_CELLS.replace("r1 a b 10", "r1 a b 12", 1))
+    assert chain(project, "out/faults/order/run/spec/model/tt_25c", "nominal", netlist="retimed.spice").returncode == 0
     assert calls(project).count("serializer") == 2
 
 

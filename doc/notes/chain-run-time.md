@@ -50,4 +50,9 @@ The planted faults run after the sign-off rows, each in its own copy with two of
 - the replica seed tables run two seed decks and two offset searches at a time,
 - the driver bench runs its seed decks as two rows (odd and even seeds), and the worst seed's trim states as two decks (c10, then c01).
 
-Every deck is the one that ran before, one ngspice thread each. At tt_25c the driver bench gave every figure as before (figures compared line by line with the CI run) in 3 min 11 s of wall time for 4.6 CPU minutes, and the model bench every figure as before in 2 min 38 s for 3.6 CPU minutes, each with the other benches' stages not cached and one other job on the machine.
+Every deck is the one that ran before, one ngspice thread each.
+
+The CI run of commit ae9df77, the first with the flow, took 27 min 54 s of wall time but 162.8 CPU minutes, over the limit of 150. The four lane benches took 84 CPU minutes there, about a quarter more than the same decks on a quiet machine, and the driver benches 15.5 (13.6 in the run of commit e183885). Two further changes remove repeated work:
+
+- The serializer's DJ run is a stage of its own, keyed by the serializer's cells alone. It takes no codes, so a nominal chain starts it ahead of the replica tables and waits for it at the link tables.
+- A planted fault's run takes stages from the cache of the run that it belongs to, where the keys of the stages whose cells the fault leaves alone match. The trim-order fault then takes the DJ run of each corner instead of running it again. Every other stage of the replica and trim-order faults reaches a patched cell and runs again. At tt_25c the driver bench gave every figure as before (figures compared line by line with the CI run) in 3 min 11 s of wall time for 4.6 CPU minutes, and the model bench every figure as before in 2 min 38 s for 3.6 CPU minutes, each with the other benches' stages not cached and one other job on the machine.

@@ -66,3 +66,7 @@ At ss with the wire loads doubled the far pad stays at one level for several UI 
 ## CPU figures of the bench
 
 The bench takes the CPU of each ngspice run from the shell's `times` and prints `op_cpu_s`, `cal_cpu_s`, `run0_cpu_s` to `run2_cpu_s`, the time points of each run, `codes_cpu_s` for the code chain, `lane_cpu_s` for all that follows the chain, and `lane_wall_s`. ngspice's own "Transient analysis time" is elapsed time and reads high on a loaded machine.
+
+## Stored vectors
+
+A lane run kept every node of the slice at every time point, about 190 MB of vectors a run, although the measurement reads only the far-pad pair and the supply current. With `.save` of those three the same run (run2 of the tt_25c lane in the CI run of commit ae9df77, repeated side by side with the unchanged deck on a loaded machine) took 372 against 382 CPU seconds, the same 9,571 iterations, and wrote the same far-pad and supply files, byte for byte. Its memory fell from 194 to 55 MB.
