@@ -417,8 +417,8 @@ Measured figures
 ----------------
 
 The source column says whether a figure comes from the schematic (ngspice) or the
-model. Every figure comes from the last CI run (``.ci/run`` on a clean clone, whose
-``signoff run`` runs each bench at each corner). The lane figures come from its lane
+model. Every figure comes from the CI run of commit 7784b64 (``.ci/run`` on a clean
+clone, whose ``signoff run`` runs each bench at each corner). The lane figures come from its lane
 bench at the corner named (127 PRBS7 symbols, 254 bits, checked at the far pad). 254 bits prove
 no low error rate, they show that the lane carries the pattern. The other benches
 are those of the same configuration: ``driver``, ``serializer``, ``calibration``
@@ -621,9 +621,20 @@ found on the model for that seed. The seed whose four levels lie furthest from
 it. The logic bench runs its cases on the model with no failure, and the Icarus
 reset test finds no unknown output after reset.
 
-Far-pad eye at tt_25c (lane bench of the CI run, schematic, as ``make lane`` writes it):
+The far-pad eyes below come from the lane bench of the CI run (schematic), as the
+bench writes them at each corner; ``make lane`` writes the one at tt_25c.
+
+Far-pad eye at tt_25c:
 
 .. image:: plots/eye_tt.png
+
+Far-pad eye at ss_100c:
+
+.. image:: plots/eye_ss.png
+
+Far-pad eye at ff_0c:
+
+.. image:: plots/eye_ff.png
 
 Training at tt_25c (model bench of the CI run, nominal case, as ``make training-trace`` writes it):
 
@@ -642,8 +653,9 @@ are timed against the falling edge of ck2g, at which the 2:1 muxes take them; th
 mux2 capture window (bench ``mux2_window``, schematic) needs them 19.4 ps ahead of
 that edge at ss_100c and lets them change 10 ps before it at ff_0c, and the
 constraints add 10 ps on each side for the ck2g wire. The register bus comes from
-outside registers on ck1g with a 20 ps minimum input delay. cmp_out, mon_valid and
-mon_value are read through two-flop synchronizers and are false paths.
+outside registers on ck1g with a 20 ps minimum input delay. cmp_out and mon_valid
+pass two-flop synchronizers, and mon_value is read only once mon_valid has passed
+its synchronizer, so all three are false paths.
 
 CI runs the script to global routing (bench ``flow``), and ``make flow`` runs the
 same script through detailed routing and extraction. Each times its result one
@@ -651,8 +663,10 @@ corner at a time, the global route with the parasitics that OpenROAD estimates
 from its routes and the detailed route with the flow's extracted parasitics. The
 detailed route costs about 33 CPU minutes (12 minutes of wall time on 6 threads),
 which CI cannot carry twice, once for the rows and once for the hold-repair fault
-(``doc/notes/flow-run-time.md``). The make flow column is the run of commit
-ae9df77, the CI column the CI run named under measured figures.
+(the note ``flow-run-time``). The make flow column is the run of commit
+ae9df77 and the CI column the CI run of commit 7784b64, both of the same flow
+script and constraints. The global route's parasitics are an estimate, and its
+setup slack at ss sits about 26 ps below the extracted route's.
 
 .. list-table::
    :header-rows: 1
@@ -662,7 +676,7 @@ ae9df77, the CI column the CI run named under measured figures.
      - make flow (detailed route)
      - limit
    * - ck2g, ck1g period
-     - FLOWG_CLOCKS
+     - 0.5 ns, 1.0 ns
      - 0.5 ns, 1.0 ns
      - 0.5 ns, 1.0 ns
    * - derate, early and late
@@ -670,20 +684,20 @@ ae9df77, the CI column the CI run named under measured figures.
      - 5 %
      - 5 %
    * - setup slack, slow / fast
-     - FLOWG_SETUP
+     - 13.6 / 112.4 ps
      - 39.5 / 117.6 ps
      - 0
    * - hold slack, slow / fast
-     - FLOWG_HOLD
+     - 27.7 / 16.4 ps
      - 37.7 / 16.6 ps
      - 0
    * - route violations
-     - FLOWG_VIOL (global overflow)
+     - 0 (global router overflow)
      - 0 (detailed router)
      - 0
-   * - cells without taps and fill, area
-     - FLOWG_CELLS
-     - 4,055 cells, 516 um2 at 29 % of the core
+   * - cell area without taps and fill
+     - 516 um2, 29 % of the core
+     - 516 um2, 29 % of the core (4,055 cells)
      -
 
 Beyond the locked corners

@@ -6,9 +6,8 @@ and saw only the requirements and the plan. They worked concrete cases through
 it and reported the faults they could show. A second reading of the plan added
 DR7 to DR11, and the review of the first lane and of the calibration plan
 added DR12 to DR19. The table keeps each failing case, how severe it is, what we
-changed, and the test or run that covers it. Where that part is not built yet,
-the case stands in ``signoff/pending`` and the rule is written into the part's
-description below.
+changed, and the test or run that covers it. Every part that the cases name is
+built.
 
 .. list-table::
    :header-rows: 1
