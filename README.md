@@ -40,7 +40,7 @@ and checks that each planted fault fails its row. Only a last line of
 met or not built yet.
 
 Every row of the specification's limits at every corner, from the CI run of
-commit 7784b64 (`.ci/run` on a clean clone, its `spec/values.csv` written out by
+commit 71e8267 (`.ci/run` on a clean clone, its `spec/values.csv` written out by
 `python3 doc/signoff_table.py`). Values are in the row's unit. rlm_trained comes
 from the model, model_agreement compares the model with the transistors, the logic
 rows come from Verilator and Icarus, the flow rows from the kit's OpenROAD flow
@@ -84,14 +84,15 @@ under tt_25c.
 | rlm_linear | at least 95 % (stretch) | 99.53 | 99.8 | 99.45 |
 
 That run ended in SIGNOFF PASS: every row met and all four planted faults caught,
-in 24 min 14 s of wall time and 151.1 CPU minutes on 8 cores. `signoff run
---release` on the same commit (in the CI's clone, after its run) also ended in
+in 23 min 12 s of wall time and 145.8 CPU minutes on 8 cores, and
+`signoff/pending` is empty. `signoff run --release` on commit 7784b64 (in that
+CI's clone, after its run), whose benches and circuits are the same, also ended in
 SIGNOFF PASS, with the same 39 rows and four faults.
 
 ## Results
 
 The figures below come from the same CI run (`signoff run
-signoff/kahlevel.toml` on commit 7784b64), bench by bench at the corner given. The
+signoff/kahlevel.toml` on commit 71e8267), bench by bench at the corner given. The
 source is the schematic (ngspice, no layout exists) unless the model is named. The
 lane runs the codes that the logic found on the model at the same corner.
 
@@ -159,7 +160,7 @@ Two commands set everything up on a fresh machine and run it:
 | command | what it does |
 |---|---|
 | `make lane` | builds the cells, the channel, the logic and the model, lets the logic calibrate and train on the model at tt, and runs the transistor lane at those codes: PRBS7 over 127 symbols through slice, pads and channel, printing bit errors, eyes, swing, energy and the difference from the model, and writing `doc/plots/eye_tt.png` (about 23 CPU minutes, 12 minutes of wall time on 4 cores) |
-| `make test` | the project's own tests (measurement code, bench generators, channel model, model core, AMI model, logic lint) |
+| `make test` | the project's own tests (measurement code, bench generators, channel model, model core, AMI model, flow report, logic lint) |
 
 Both install the Python packages that the project imports (numpy, matplotlib,
 pytest, pyibis-ami) when they are missing. Other targets: `make lane-startup` (a
@@ -171,10 +172,11 @@ bench at tt and its training plot), `make study` (the linear channel study),
 
 CI runs `.ci/run`, which installs what it uses, builds, runs `make test` beside
 `signoff run signoff/kahlevel.toml` whole, prints `signoff/pending`, and ends with
-its own wall and CPU time. On 8 cores the run of commit 7784b64 took 24 min 14 s
-and 151.1 CPU minutes, most of it the four lane runs (tt, ss, ff, and ss with
-every wire load doubled for the stretch row), the driver bench's mismatch seeds,
-the flow and the planted faults.
+its own wall and CPU time. On 8 cores the run of commit 71e8267 took 23 min 12 s
+and 145.8 CPU minutes (the run of commit 7784b64 before it, 24 min 14 s and
+151.1), most of it the four lane runs (tt, ss, ff, and ss with every wire load
+doubled for the stretch row), the driver bench's mismatch seeds, the flow and the
+planted faults.
 
 ## Documents
 

@@ -55,4 +55,6 @@ Every deck is the one that ran before, one ngspice thread each.
 The CI run of commit ae9df77, the first with the flow, took 27 min 54 s of wall time but 162.8 CPU minutes, over the limit of 150. The four lane benches took 84 CPU minutes there, about a quarter more than the same decks on a quiet machine, and the driver benches 15.5 (13.6 in the run of commit e183885). Two further changes remove repeated work:
 
 - The serializer's DJ run is a stage of its own, keyed by the serializer's cells alone. It takes no codes, so a nominal chain starts it ahead of the replica tables and waits for it at the link tables.
-- A planted fault's run takes stages from the cache of the run that it belongs to, where the keys of the stages whose cells the fault leaves alone match. The trim-order fault then takes the DJ run of each corner instead of running it again. Every other stage of the replica and trim-order faults reaches a patched cell and runs again. At tt_25c the driver bench gave every figure as before (figures compared line by line with the CI run) in 3 min 11 s of wall time for 4.6 CPU minutes, and the model bench every figure as before in 2 min 38 s for 3.6 CPU minutes, each with the other benches' stages not cached and one other job on the machine.
+- A planted fault's run takes stages from the cache of the run that it belongs to, where the keys of the stages whose cells the fault leaves alone match. The trim-order fault then takes the DJ run of each corner instead of running it again. Every other stage of the replica and trim-order faults reaches a patched cell and runs again.
+
+With these and the lane runs' stored vectors cut to the three that they read (note lane-run-time), the CI run of commit 7784b64 took 24 min 14 s and 151.1 CPU minutes, and that of commit 71e8267 (documents only changed) 23 min 12 s and 145.8 CPU minutes, the trim-order fault 7.9 CPU minutes against about 12.5. At tt_25c the driver bench gave every figure as before (figures compared line by line with the CI run) in 3 min 11 s of wall time for 4.6 CPU minutes, and the model bench every figure as before in 2 min 38 s for 3.6 CPU minutes, each with the other benches' stages not cached and one other job on the machine.
