@@ -115,8 +115,9 @@ with its clamp flag, and a search that takes more than CAL_BUDGET decisions stop
 with its time-out flag.
 
 A decision therefore takes CAL_WAIT plus three ck1g cycles, and the whole
-calibration is a few hundred decisions long. In the logic bench (Verilator, the
-model's parameter files of the three corners in ``tests/cases/model``) the logic
+calibration is a few hundred decisions long. In the logic bench (Verilator around
+the model with the parameter files of the three corners in ``tests/cases/model``,
+``signoff sim signoff/kahlevel.toml logic`` on the logic of commit ae9df77) the logic
 stayed busy for 2,560 ck1g cycles at tt, 3,540 at ss and 2,240 at ff, that is 2.2
 to 3.5 us at 1 GHz, and for 1,620 to 3,660 cycles in the cases with a 20 mV
 comparator offset or one beyond the trim range. The driver's own codes follow the
@@ -405,7 +406,7 @@ junctions too. The lane bench feeds the four clock phases through 100 ohm with
 20 ps edges and the PRBS7 words of the logic through kit flip-flops clocked by
 ck2g behind three kit buffers. Its far end is the project's channel model and the
 modulator's pads and 100 ohm termination. The 127 symbols are split into three
-runs from one shared operating point, each with its own lead-in, and integrated
+runs from one shared operating point, each with its own warm-up, and integrated
 with Gear's rule at a 2.25 ps maximum step under KLU.
 
 The model (``doc/model.rst``) is built from block simulations at the same corner.
@@ -621,8 +622,8 @@ found on the model for that seed. The seed whose four levels lie furthest from
 it. The logic bench runs its cases on the model with no failure, and the Icarus
 reset test finds no unknown output after reset.
 
-The far-pad eyes below come from the lane bench of the CI run (schematic), as the
-bench writes them at each corner; ``make lane`` writes the one at tt_25c.
+The far-pad eyes below come from the lane bench of the CI run of commit 7784b64
+(schematic), as the bench writes them at each corner; ``make lane`` writes the one at tt_25c.
 
 Far-pad eye at tt_25c:
 
@@ -636,7 +637,7 @@ Far-pad eye at ff_0c:
 
 .. image:: plots/eye_ff.png
 
-Training at tt_25c (model bench of the CI run, nominal case, as ``make training-trace`` writes it):
+Training at tt_25c (model bench of the CI run of commit 7784b64, nominal case, model, as ``make training-trace`` writes it):
 
 .. image:: plots/training_trace.png
 

@@ -272,7 +272,7 @@ and worked cases by arithmetic. Two faults came out.
    * - DR21
      - The CPU table planned 5 CPU minutes a lane corner, where the bits
        alone take about 7.6 with KLU, and four split runs add their own
-       start-up and lead-in.
+       start-up and warm-up.
      - CI over its CPU limit
      - The table was recomputed from measured runs. The shared operating
        point and three runs in place of four cut the overhead (DR16).

@@ -15,10 +15,14 @@ The driver DC bench took about 4 s an operating point, and with 136 points about
 - Each state is one two-point DC sweep of the far-end source, so the second point starts from the first and costs about 6 iterations. Against two separate operating points it gave 50.3515 ohm where they gave 50.3570 ohm (tt_25c, level 0).
 - A reltol tighter than the default never converges, because the inner nodes of disabled legs do float on leakage alone. The default is kept.
 
-A driver side now has 979 transistors against about 690 in the first lane (tap legs and fine legs in both sets). The driver bench took 105 to 113 CPU seconds a corner in all, of which 73 to 76 s went to the 68 DC states (four levels and 64 trim codes), 10 to 17 s to the five states of the set deck (fine ranges and coarse reach) and 17 s to the 310 ps edge transient (tt_25c, schematic, with five or six other ngspice runs on the 8-core machine, which spreads these figures). The edge transient had run 450 ps with 0.5 ps steps; with 1 ps steps and 50 ps less lead-in the edges moved by less than 0.05 ps.
+A driver side now has 979 transistors against about 690 in the first lane (tap legs and fine legs in both sets). The driver bench took 105 to 113 CPU seconds a corner in all, of which 73 to 76 s went to the 68 DC states (four levels and 64 trim codes), 10 to 17 s to the five states of the set deck (fine ranges and coarse reach) and 17 s to the 310 ps edge transient (tt_25c, schematic, with five or six other ngspice runs on the 8-core machine, which spreads these figures). The edge transient had run 450 ps with 0.5 ps steps; with 1 ps steps and 50 ps less warm-up the edges moved by less than 0.05 ps.
 
 A DC state still costs about 1 s, so the bench is near two CPU minutes a corner and not one. Eight mismatch seeds at three corners would fit if the seed runs kept to the four level states and the set deck, which we estimate at about 15 s a seed.
 
 ## Level table
 
 The model's level table needs 94 levels. Simulated one by one they took 83 CPU seconds at tt_25c. Since a trim leg only moves between pull-up and pull-down, the level is linear in the trim code's bits. The table command therefore simulates codes 0, 16, 17, 18, 20, 24 and 31 of each trim code and sums the bit steps for the others, and fails if the sum misses the simulated level at code 31 by more than 0.5 mV. At tt_25c the summed levels were within 8 uV of the full simulation of all 94. The table command then took 39 CPU seconds at tt_25c (30 s for its 32 operating points, 9 s for the 300 ps step) and 40 s at ss_100c.
+
+## Trim states from the level state (tried, not kept)
+
+Each trim deck was once given the seed's own solution at its level as `.nodeset`, with Newton's direct iteration ahead of source stepping. On the c01 deck (seed 5, tt_25c, from the CI run of commit 7784b64) the iterations fell from 3,353 to 341 and the CPU from 40 to 13 s. The c10 deck hit a singular matrix at an inner node of a disabled leg in every state, fell back to source stepping, and gained nothing. The whole bench then gave impedances up to 6 milliohm away from the figures of the unchanged bench (50.8365 against 50.8308 ohm at the top), for about a minute of CPU over CI. It was not kept.

@@ -35,7 +35,7 @@ signoff gives the bench the kit's extracted netlist of DFFHQNx1_ASAP7_75t_L, who
 
 ## Number of runs
 
-Every run pays about 1.7 ns for its lead-in word and the pipeline and channel latency before its last checked symbol reaches the far pad, so fewer runs cost less CPU but take longer. All runs below are at tt_25c with the codes of lane/codes.txt, and the load is the one-minute load average at the start and end of each bench.
+Every run pays about 1.7 ns for its warm-up word and the pipeline and channel latency before its last checked symbol reaches the far pad, so fewer runs cost less CPU but take longer. All runs below are at tt_25c with the codes of lane/codes.txt, and the load is the one-minute load average at the start and end of each bench.
 
 | bench | runs | CPU of the transistor runs | wall | load |
 |---|---|---|---|---|
