@@ -16,7 +16,7 @@ import mismatch  # noqa: E402
 ZQ_OHM = 150.0
 PACKAGE_OHM = 0.1
 SEEDS = range(1, 9)
-SEED_SPAN_V = 0.016          # seed offsets about the nominal one, over three times their sigma
+SEED_SPAN_V = 0.008          # seed offsets about the nominal one, 2.4 times their sigma
 SEED_WORKERS = 2             # seed decks run side by side, one ngspice thread each
 RESET = {"zc": 16, "fine": 32}
 SOLVER = ".options klu noopiter gminsteps=0"   # source stepping, the only fast start on the set copies
@@ -620,7 +620,10 @@ CMP_EDGE_NS = 0.05
 CMP_SPAN_V = 0.032
 CMP_STEPS = 8
 CMP_NARROW_V = 0.008         # span about an expected offset, same resolution in fewer steps
+TRIM_STEP_GUESS_V = 0.0017   # 1.5 to 2.1 mV over the corners, so code 24 falls well inside the narrow span
 CMP_TSTEP = "2p"             # ngspice loses the step after the clock edge with a longer one
+FAST_CM_V = 0.25             # above it the latch splits to the rails well before q is read
+CMP_PAUSES_NS = (0.1, 0.15)  # after the clock edge, where a trial ends if its latch has decided
 
 
 def comparator_head(env, title, cm, trim, swap, netlist=None):
@@ -638,7 +641,7 @@ def comparator_head(env, title, cm, trim, swap, netlist=None):
 
 def read_ns(cm):
     """Time from the clock edge to reading q: a low common mode decides slowly."""
-    return 0.25 if cm >= 0.25 else 1.2
+    return 0.25 if cm >= FAST_CM_V else 1.2
 
 
 def offset_deck(env, cm, trim, swap=0, netlist=None, centre=0.0, span=CMP_SPAN_V):
@@ -650,14 +653,50 @@ def offset_deck(env, cm, trim, swap=0, netlist=None, centre=0.0, span=CMP_SPAN_V
     # with swap = 1 a larger inp - inn gives a 0, so the search runs the other way
     rising = "hi" if swap == 0 else "lo"
     falling = "lo" if swap == 0 else "hi"
+    stop_ns = start + read_ns(cm) + 0.02
     lines += [".control", "set num_threads=1", "let lo = %.9g" % (centre - span), "let hi = %.9g" % (centre + span),
-              "repeat %d" % search_steps(span), "let mid = (lo + hi) / 2", "alter vd dc = mid",
-              "tran %s %gn" % (CMP_TSTEP, start + read_ns(cm) + 0.02),
-              "meas tran qv find v(q) at=%gn" % (start + read_ns(cm)),
-              "if qv > %g" % (vdd / 2), "let %s = mid" % rising, "else", "let %s = mid" % falling, "end",
-              "destroy all", "end", "echo state search", "print lo hi", "echo comparator_offset_done",
+              "let early = 0", "repeat %d" % search_steps(span), "let mid = (lo + hi) / 2", "alter vd dc = mid"]
+    if cm >= FAST_CM_V:
+        lines += early_decision(vdd, stop_ns, start + read_ns(cm), [start + pause for pause in CMP_PAUSES_NS])
+    else:
+        lines += ["tran %s %gn" % (CMP_TSTEP, stop_ns), "meas tran qv find v(q) at=%gn" % (start + read_ns(cm))]
+    lines += ["if qv > %g" % (vdd / 2), "let %s = mid" % rising, "else", "let %s = mid" % falling, "end",
+              "destroy all", "end", "echo state search", "print lo hi early", "echo comparator_offset_done",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def early_decision(vdd, stop_ns, read_ns_at, pauses_ns):
+    """Control lines of one trial that leave its decision in qv, for a common mode
+    above FAST_CM_V.
+
+    The run pauses at each of pauses_ns. Where q is then within 0.2 VDD of a rail and
+    the latch has split by more than 0.8 VDD the same way, the decision is taken there,
+    because a regenerated latch holds it until the read time. A trial undecided at the
+    last pause resumes and reads q at the read time. A pause puts a time point at its
+    own time, so the steps after it differ slightly from those of a whole run."""
+    check = ["let last = length(time) - 1", "let qv = v(q)[last]",
+             "let split = v(xcmp.op)[last] - v(xcmp.on)[last]",
+             "if time[last] < %.6e" % (read_ns_at * 1e-9),
+             "if split < %g" % (-0.8 * vdd), "if qv > %g" % (0.8 * vdd), "let decided = 1", "end", "end",
+             "if split > %g" % (0.8 * vdd), "if qv < %g" % (0.2 * vdd), "let decided = 1", "end", "end",
+             "end"]
+    lines = ["let decided = 0", "stop when time > %.6e" % (pauses_ns[0] * 1e-9), "tran %s %gn" % (CMP_TSTEP, stop_ns)]
+    lines += check
+    for pause in list(pauses_ns[1:]) + [None]:
+        lines += ["if decided < 0.5", "if time[last] < %.6e" % ((stop_ns - 0.001) * 1e-9), "delete all"]
+        if pause is not None:
+            lines += ["stop when time > %.6e" % (pause * 1e-9)]
+        lines += ["resume", "end"] + (check if pause is not None else []) + ["end"]
+    return lines + ["if decided < 0.5", "meas tran qv find v(q) at=%gn" % read_ns_at, "end",
+                    "let early = early + decided", "delete all"]
+
+
+def on_grid(offset):
+    """offset rounded to a bound of the whole search's final intervals. A narrow search
+    about it then ends in the interval that the whole search would end in."""
+    interval = 2 * CMP_SPAN_V / 2 ** CMP_STEPS
+    return round(offset / interval) * interval
 
 
 def search_steps(span):
@@ -1005,7 +1044,8 @@ def nominal_tables(env, folder, base, bench):
     result.update(tolerance_v=tolerance, settle_steps=steps, settle_ns=settle_ns, tau_ns=tau_ns, decisions=recovery)
 
     # COMPARATOR
-    offsets = {trim: run_offset(env, folder, "offset_trim%d" % trim, cm, trim) for trim in (16, 24)}
+    offsets = {16: run_offset(env, folder, "offset_trim16", cm, 16)}
+    offsets[24] = run_offset(env, folder, "offset_trim24", cm, 24, expect=on_grid(offsets[16] + 8 * TRIM_STEP_GUESS_V))
     offsets[8] = run_offset(env, folder, "offset_trim8", cm, 8, expect=2 * offsets[16] - offsets[24])
     step = (offsets[24] - offsets[8]) / 16
     if not step > 0:

@@ -4,6 +4,8 @@ import pathlib
 import re
 import sys
 
+import numpy
+
 LEVEL_INPUTS = ["00", "01", "10", "11"]
 STEP_V = 0.005
 LOAD_OHM = 50.0
@@ -257,21 +259,25 @@ def read_raw(path):
     # A file cut inside its last number can still parse, so the final newline is required.
     if not text.endswith("\n"):
         raise SystemExit("raw file %s is truncated" % path)
-    lines = text.splitlines()
-    count = int([l for l in lines if l.startswith("No. Variables:")][0].split(":")[1])
-    points = int([l for l in lines if l.startswith("No. Points:")][0].split(":")[1])
+    head, found, body = text.partition("\nValues:\n")
+    if not found:
+        raise SystemExit("raw file %s holds no values" % path)
+    lines = head.splitlines()
     i = lines.index("Variables:") + 1
+    count = int([l for l in lines[:i] if l.startswith("No. Variables:")][0].split(":")[1])
+    points = int([l for l in lines[:i] if l.startswith("No. Points:")][0].split(":")[1])
     names = [lines[i + k].split()[1].lower() for k in range(count)]
-    data = " ".join(lines[i + count + 1:]).split()
-    values = [float(x.split(",")[0]) for x in data]
+    words = body.split()
+    try:
+        values = numpy.array(words, dtype=float)
+    except ValueError:
+        values = numpy.array([float(x.split(",")[0]) for x in words])
     if len(values) != points * (count + 1):
         raise SystemExit("raw file %s is short" % path)
-    if not all(math.isfinite(value) for value in values):
+    if not numpy.isfinite(values).all():
         raise SystemExit("raw file %s holds a value that is not finite" % path)
-    table = {}
-    for k, name in enumerate(names):
-        table[name] = [values[p * (count + 1) + 1 + k] for p in range(points)]
-    return table, points
+    rows = values.reshape(points, count + 1)
+    return {name: rows[:, k + 1].tolist() for k, name in enumerate(names)}, points
 
 
 def read_states(pattern, count, sources=None):
@@ -309,23 +315,31 @@ LEG = re.compile(r"^(?:v\()?(xdrv\..*\.)(pm|pd|nd|nm)(_\w+)?\)?$")
 
 
 def fet_drop(raw, vdd, point):
+    return fet_drops(raw, vdd, [point])[0]
+
+
+def fet_drops(raw, vdd, points):
+    """The largest FET drop of a conducting driver leg at each point."""
     legs = {}
     for name, values in raw.items():
         m = LEG.match(name)
         if m:
-            legs.setdefault((m.group(1), m.group(3) or ""), {})[m.group(2)] = values[point]
+            legs.setdefault((m.group(1), m.group(3) or ""), {})[m.group(2)] = values
     if not legs:
         raise SystemExit("no driver legs in the raw file")
-    drv = node(raw, "xdrv.drv", point)
-    drops = []
-    for leg in legs.values():
-        if "pd" in leg and leg["pd"] - drv > 0.005:
-            drops += [vdd - leg["pm"], leg["pm"] - leg["pd"]]
-        if "nd" in leg and drv - leg["nd"] > 0.005:
-            drops += [leg["nd"] - leg["nm"], leg["nm"]]
-    if not drops:
-        raise SystemExit("no driver leg conducts at point %d" % point)
-    return max(drops)
+    worst = []
+    for point in points:
+        drv = node(raw, "xdrv.drv", point)
+        drops = []
+        for leg in legs.values():
+            if "pd" in leg and leg["pd"][point] - drv > 0.005:
+                drops += [vdd - leg["pm"][point], leg["pm"][point] - leg["pd"][point]]
+            if "nd" in leg and drv - leg["nd"][point] > 0.005:
+                drops += [leg["nd"][point] - leg["nm"][point], leg["nm"][point]]
+        if not drops:
+            raise SystemExit("no driver leg conducts at point %d" % point)
+        worst.append(max(drops))
+    return worst
 
 
 def level_results(raw, vdd):
@@ -337,7 +351,7 @@ def level_results(raw, vdd):
         impedances.append(z)
     if not levels[0] < levels[1] < levels[2] < levels[3]:
         raise SystemExit("levels out of order: %s" % ", ".join("%.4f V" % v for v in levels))
-    return levels, impedances, [fet_drop(raw, vdd, p) for p in range(8)]
+    return levels, impedances, fet_drops(raw, vdd, range(8))
 
 
 def trim_results(raw, vdd, levels):
@@ -350,7 +364,7 @@ def trim_results(raw, vdd, levels):
         v, z = pair(raw, 72 + 2 * value)
         lower.append(v)
         impedances.append(z)
-    drops = [fet_drop(raw, vdd, p) for p in [8, 9, 70, 71, 72, 73, 134, 135]]
+    drops = fet_drops(raw, vdd, [8, 9, 70, 71, 72, 73, 134, 135])
     eye = upper[16] - lower[16]
     swing = levels[3] - levels[0]
     if swing <= 0 or eye <= 0:

@@ -285,6 +285,63 @@ def test_narrow_searches_keep_the_resolution():
             bench.offset_from_search(bad, centre=-0.014, span=0.008)
 
 
+def test_a_narrow_span_about_a_rounded_offset_keeps_the_whole_search_bounds():
+    interval = 2 * bench.CMP_SPAN_V / 2 ** bench.CMP_STEPS
+    assert interval == pytest.approx(0.00025)
+    assert bench.on_grid(0.013720) == pytest.approx(0.01375)
+    assert bench.on_grid(-0.013620) == pytest.approx(-0.0135)
+    for expect in (0.0137, -0.0021, 0.000125):
+        centre = -bench.on_grid(expect)
+        for bound in (centre - 0.008, centre + 0.008):
+            assert bound / interval == pytest.approx(round(bound / interval), abs=1e-9)
+    assert bench.search_steps(bench.SEED_SPAN_V) == bench.CMP_STEPS - 2
+
+
+LATCH = """* latch decisions
+.subckt fake q
+vq q 0 pwl(%s)
+vop op 0 pwl(%s)
+von on 0 pwl(%s)
+.ends
+xcmp q fake
+.control
+let early = 0
+%s
+echo state trial
+print qv
+print decided
+print early
+echo latch_done
+.endc
+.end
+"""
+
+
+def latch_deck(q, op, on):
+    lines = bench.early_decision(VDD, 0.32, 0.30, [0.15, 0.2])
+    return LATCH % (q, op, on, "\n".join(lines))
+
+
+def test_a_decided_latch_ends_the_trial_early_and_an_undecided_one_is_read_late(tmp_path):
+    rail = "0 0.7 1n 0.7"
+    cases = {
+        # q and the split of op and on agree at the first or the second pause
+        "early_high": ("0 0 0.1n 0 0.12n 0.7 1n 0.7", "0 0.7 0.1n 0.7 0.12n 0 1n 0", rail, 1, 1),
+        "second_pause": ("0 0 0.16n 0 0.18n 0.7 1n 0.7", "0 0.7 0.16n 0.7 0.18n 0 1n 0", rail, 1, 1),
+        "early_low": ("0 0.7 0.1n 0.7 0.12n 0 1n 0", rail, "0 0.7 0.1n 0.7 0.12n 0 1n 0", 0, 1),
+        # q high from the start, while op and on have not split and q falls before the read
+        "no_split": ("0 0.7 0.25n 0.7 0.27n 0 1n 0", rail, rail, 0, 0),
+        # q and the split disagree
+        "disagree": ("0 0.7 1n 0.7", rail, "0 0.7 0.1n 0.7 0.12n 0 0.25n 0 0.27n 0.7 1n 0.7", 1, 0),
+        # the latch splits after the last pause
+        "late": ("0 0 0.25n 0 0.27n 0.7 1n 0.7", "0 0.7 0.25n 0.7 0.27n 0 1n 0", rail, 1, 0),
+    }
+    for name, (q, op, on, high, early) in cases.items():
+        found = bench.parse_states(bench.run_deck(tmp_path, name, latch_deck(q, op, on), "latch_done"))["trial"]
+        assert (found["qv"] > VDD / 2) == bool(high), name
+        assert found["early"] == early, name
+
+
 def decision_waves(rise_ns, fall_ns, tau_ns=0.25):
     t = numpy.arange(0, bench.DECISION_STOP_NS, 0.002)
     ck = numpy.zeros_like(t)

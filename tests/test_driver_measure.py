@@ -316,6 +316,19 @@ def test_fet_drop_half_legs(up_first):
     assert close(driver_dc.fet_drop(raw, VDD, 0), 0.08)
 
 
+@pytest.mark.parametrize("first, second", [(0.07, 0.03), (0.03, 0.07)])
+def test_fet_drops_each_point_alone(first, second):
+    # the same legs at two points, each point with its own worst drop
+    raw = {"v(xdrv.drv)": [0.4, 0.4]}
+    for name, values in up_leg(("xdrv.xouter.", ""), first, 0.01).items():
+        raw[name] = values + up_leg(("xdrv.xouter.", ""), second, 0.01)[name]
+    assert [round(value, 6) for value in driver_dc.fet_drops(raw, VDD, [0, 1])] == [first, second]
+    assert close(driver_dc.fet_drop(raw, VDD, 1), second)
+    # nothing conducts at the second point
+    raw["v(xdrv.drv)"] = raw["v(xdrv.xouter.nd)"] = [0.4, VDD]
+    assert_fails(driver_dc.fet_drops, raw, VDD, [0, 1])
+
+
 def test_fet_drop_no_legs():
     assert_fails(driver_dc.fet_drop, {"v(xdrv.drv)": [0.4], "v(pad)": [0.4]}, VDD, 0)
 

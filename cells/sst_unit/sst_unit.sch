@@ -18,11 +18,11 @@ C {lab_pin.sym} 20 120 0 0 {name=l8 sel=true lab=VDD}
 C {res.sym} 0 240 0 0 {name=Rp value="\{1420*rscale\}" m=1}
 C {lab_pin.sym} 0 210 0 0 {name=l9 sel=true lab=pd}
 C {lab_pin.sym} 0 270 0 0 {name=l10 sel=true lab=out}
-T {ballast, about 4/5 of the leg} 120 230 0 0 0.2 0.2 {}
+T {ballast, 4/5 of the leg drop at tt, 3/4 at ss} 120 230 0 0 0.2 0.2 {}
 C {res.sym} 0 360 0 0 {name=Rn value="\{1400*rscale\}" m=1}
 C {lab_pin.sym} 0 330 0 0 {name=l11 sel=true lab=out}
 C {lab_pin.sym} 0 390 0 0 {name=l12 sel=true lab=nd}
-T {ballast, about 4/5 of the leg} 120 350 0 0 0.2 0.2 {}
+T {ballast, 4/5 of the leg drop at tt, 3/4 at ss} 120 350 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 480 0 0 {name=Nsn model=nmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 20 450 0 0 {name=l13 sel=true lab=nd}
 C {lab_pin.sym} -20 480 0 0 {name=l14 sel=true lab=dn}

@@ -23,25 +23,25 @@ C {lab_pin.sym} 20 330 0 0 {name=l10 sel=true lab=y}
 C {lab_pin.sym} -20 360 0 0 {name=l11 sel=true lab=sel_b}
 C {lab_pin.sym} 20 390 0 0 {name=l12 sel=true lab=main}
 C {lab_pin.sym} 20 360 0 0 {name=l13 sel=true lab=VSS}
-T {pass gate into up to 4 unit gates} 120 350 0 0 0.2 0.2 {}
+T {pass gate into up to 206 switch fins, 5.7 unit gates} 120 350 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 480 0 0 {name=Nmp model=pmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 20 450 0 0 {name=l14 sel=true lab=y}
 C {lab_pin.sym} -20 480 0 0 {name=l15 sel=true lab=sel}
 C {lab_pin.sym} 20 510 0 0 {name=l16 sel=true lab=main}
 C {lab_pin.sym} 20 480 0 0 {name=l17 sel=true lab=VDD}
-T {pass gate into up to 4 unit gates} 120 470 0 0 0.2 0.2 {}
+T {pass gate into up to 206 switch fins, 5.7 unit gates} 120 470 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 600 0 0 {name=Npn model=nmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 20 570 0 0 {name=l18 sel=true lab=y}
 C {lab_pin.sym} -20 600 0 0 {name=l19 sel=true lab=sel}
 C {lab_pin.sym} 20 630 0 0 {name=l20 sel=true lab=post}
 C {lab_pin.sym} 20 600 0 0 {name=l21 sel=true lab=VSS}
-T {pass gate into up to 4 unit gates} 120 590 0 0 0.2 0.2 {}
+T {pass gate into up to 206 switch fins, 5.7 unit gates} 120 590 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 720 0 0 {name=Npp model=pmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 20 690 0 0 {name=l22 sel=true lab=y}
 C {lab_pin.sym} -20 720 0 0 {name=l23 sel=true lab=sel_b}
 C {lab_pin.sym} 20 750 0 0 {name=l24 sel=true lab=post}
 C {lab_pin.sym} 20 720 0 0 {name=l25 sel=true lab=VDD}
-T {pass gate into up to 4 unit gates} 120 710 0 0 0.2 0.2 {}
+T {pass gate into up to 206 switch fins, 5.7 unit gates} 120 710 0 0 0.2 0.2 {}
 C {sym/wire.sym} -300 840 0 0 {name=C2}
 C {lab_pin.sym} -300 840 0 0 {name=l26 sel=true lab=main}
 C {sym/wire.sym} -300 960 0 0 {name=C3}
