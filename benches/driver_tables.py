@@ -1,7 +1,9 @@
 """Driver tables for the model: levels.tab from DC operating points, step.tab from a short transient."""
+import pathlib
 import sys
 
 import driver_dc
+import lane_deck
 
 UI_PS = 62.5
 STEP_AT_PS = (30.0, 160.0)       # 0 -> 3, then 3 -> 0
@@ -28,6 +30,15 @@ def sweep(level_at):
     nominal = level_at(NOMINAL)
     steps = [level_at(NOMINAL + (1 << i)) - nominal for i in range(4)] + [nominal - level_at(0)]
     return [nominal + sum(((code >> i) & 1) * steps[i] for i in range(5)) - steps[4] for code in range(32)]
+
+
+def merge(args):
+    """The cells with identical parallel legs merged, as in the lane decks, to args[1]."""
+    netlist = lane_deck.read_netlist(pathlib.Path(args[0]).read_text())
+    merged = lane_deck.merge_parallel(netlist)
+    if merged == 0:
+        raise SystemExit("%s: no parallel legs to merge" % args[0])
+    pathlib.Path(args[1]).write_text(netlist.text())
 
 
 def symbol_sources(vdd, waves=None):
@@ -162,4 +173,5 @@ def step(args):
 
 
 if __name__ == "__main__":
-    {"deck_levels": deck_levels, "levels": levels, "deck_step": deck_step, "step": step}[sys.argv[1]](sys.argv[2:])
+    {"merge": merge, "deck_levels": deck_levels, "levels": levels, "deck_step": deck_step,
+     "step": step}[sys.argv[1]](sys.argv[2:])

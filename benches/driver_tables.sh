@@ -11,7 +11,10 @@ for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD; do
 done
 codes=$(realpath "$2") && [ -f "$codes" ] || { echo "no codes file $2" >&2; exit 1; }
 mkdir -p "$1" && cd "$1" || exit 1
-rm -f levels.tab step.tab level*.raw step.raw
+rm -f levels.tab step.tab level*.raw step.raw cells_merged.spice
+
+# Identical parallel legs run as one scaled leg, which gave the same levels to 1 uV.
+python3 "$helper" merge "$SIGNOFF_NETLIST" "$PWD/cells_merged.spice" || exit 1
 
 run() {
     # deck, log, the deck's closing echo
@@ -24,12 +27,12 @@ run() {
 }
 
 # LEVELS
-python3 "$helper" deck_levels "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root" "$codes" "$SIGNOFF_VDD" > levels.sp || exit 1
+python3 "$helper" deck_levels "$SIGNOFF_HEADER" "$PWD/cells_merged.spice" "$root" "$codes" "$SIGNOFF_VDD" > levels.sp || exit 1
 run levels.sp levels.log driver_levels_done
 python3 "$helper" levels "$SIGNOFF_VDD" "$codes" > levels.tmp && mv levels.tmp levels.tab || exit 1
 
 # STEP
-python3 "$helper" deck_step "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root" "$codes" "$SIGNOFF_VDD" > step.sp || exit 1
+python3 "$helper" deck_step "$SIGNOFF_HEADER" "$PWD/cells_merged.spice" "$root" "$codes" "$SIGNOFF_VDD" > step.sp || exit 1
 run step.sp step.log driver_step_done
 python3 "$helper" step step.raw > step.tmp && mv step.tmp step.tab || exit 1
 head -n 1 step.tab

@@ -31,6 +31,13 @@ case $solver in
   *) echo "unknown solver $solver" >&2; exit 2 ;;
 esac
 
+# DJ-ONLY RUN
+# Its operating point goes straight to source stepping, which took 76 Newton iterations at
+# tt_25c against 771 in dynamic gmin stepping, with the same waves. Its largest step is the
+# lane's 2.25 ps, which moved dj_pp_ps by 0.01 ps and level_delay_ps by 0.03 ps against 2 ps.
+max_step=2
+[ "$dj_only" = 0 ] || max_step=2.25
+
 # STIMULUS
 # Two words from PRBS7 symbol 88 on change the symbol at all three group boundaries, carry all
 # four levels, and switch every lane of both streams.
@@ -148,8 +155,15 @@ cat <<DECK
 * The C2MOS storage nodes float in the operating point, and 1 Gohm to ground lets it converge.
 .option rshunt=1e9
 $solver_option
-* Maximum steps of 4 ps and more end in "timestep too small" (4 ps at ff_0c), so 2 ps is kept.
-.tran 1p $stop 0 2p
+DECK
+if [ "$dj_only" = 0 ]; then
+  echo '* Maximum steps of 4 ps and more end in "timestep too small" (4 ps at ff_0c), so 2 ps is kept.'
+else
+  echo ".option noopiter gminsteps=0"
+  echo ".save $(python3 "$stim" probes | sed 's/i(vdda)/vdda#branch/')"
+fi
+cat <<DECK
+.tran 1p $stop 0 ${max_step}p
 
 .control
 set num_threads=1
@@ -180,15 +194,23 @@ failed() {
 # A deck that loses its step on a clock edge (seen at ff_0c with the passives at 1.15)
 # runs once more at a 1 ps maximum step, which costs about 60 % more.
 : > cpu.txt
-simulate deck.sp
+deck=deck.sp
+simulate $deck
+# A DJ deck whose operating point fails in source stepping runs once more with gmin stepping.
+if [ "$dj_only" != 0 ] && failed && grep -q -i "source stepping failed" deck.log; then
+  echo "serializer: source stepping failed in the DJ deck's operating point, run again with gmin stepping" >&2
+  grep -v '^\.option noopiter gminsteps=0$' deck.sp > deck_gmin.sp
+  deck=deck_gmin.sp
+  simulate $deck
+fi
 if failed && grep -q -i "timestep too small" deck.log; then
-  echo "serializer: timestep too small at a 2 ps maximum step, run again at 1 ps" >&2
-  sed 's/^\.tran 1p \(.*\) 0 2p$/.tran 1p \1 0 1p/' deck.sp > deck_1ps.sp
-  grep -q '^\.tran 1p .* 0 1p$' deck_1ps.sp || { echo "no .tran line to shorten in deck.sp" >&2; exit 1; }
+  echo "serializer: timestep too small at a $max_step ps maximum step, run again at 1 ps" >&2
+  sed 's/^\.tran 1p \(.*\) 0 [0-9.]*p$/.tran 1p \1 0 1p/' $deck > deck_1ps.sp
+  grep -q '^\.tran 1p .* 0 1p$' deck_1ps.sp || { echo "no .tran line to shorten in $deck" >&2; exit 1; }
   simulate deck_1ps.sp
   echo "max_step_ps = 1"
 else
-  echo "max_step_ps = 2"
+  echo "max_step_ps = $max_step"
 fi
 if failed; then
   grep -i -E "error|aborted|failed|timestep" deck.log | head -5 >&2

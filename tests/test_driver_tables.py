@@ -195,3 +195,25 @@ def test_step_short_run(tmp_path):
     times, values = waveform()
     write_step_raw(tmp_path / "step.raw", times[:200], values[:200])
     assert_fails(driver_tables.step, [str(tmp_path / "step.raw")])
+
+
+# MERGED LEGS
+
+def test_merge_scales_parallel_legs(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt leg VDD VSS in out\nNp out in VDD VDD pmos_lvt nfin=3 l=20n\n"
+                     "Rs out VSS {100*rscale}\n.ends\n"
+                     ".subckt set VDD VSS in out\nx0 VDD VSS in out leg\nx1 VDD VSS in out leg\n"
+                     "x2 VDD VSS out in leg\n.ends\n")
+    driver_tables.merge([str(cells), str(tmp_path / "merged.spice")])
+    text = (tmp_path / "merged.spice").read_text()
+    assert "x0 VDD VSS in out leg_par2" in text and "x1 VDD VSS" not in text
+    assert "x2 VDD VSS out in leg\n" in text and "nfin=3 l=20n m=2" in text
+
+
+def test_merge_without_parallel_legs_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt leg VDD VSS in out\nNp out in VDD VDD pmos_lvt nfin=3 l=20n\n.ends\n")
+    assert_fails(driver_tables.merge, [str(cells), str(tmp_path / "merged.spice")])
+    assert not (tmp_path / "merged.spice").exists()
+

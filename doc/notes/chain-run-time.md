@@ -76,3 +76,60 @@ CPU seconds from `cpu.txt` at tt_25c, one bench at a time, while a whole sign-of
 | chain | 286.8 | 84.1 | 132.0 |
 
 The chains of one CI run are the lane's at four corners, the model's and the driver's at three, the logic bench's once, and those of the faults: the replica fault's driver bench and the trim-order fault's model bench at three corners each, and the logic bench once for each of the two logic faults. With the nominal chain at 166 s, the seed stages at 120 s, the driver's chain at 84 s and the logic bench's at 132 s, they come to about 3,300 CPU seconds (55 minutes). About 950 s of it runs again where the cache had shared it (the lane's chain at three corners, the driver's replica stages, the trim-order fault's DJ run), and about 770 s is new (the logic bench's three chains, and the seed calibration and seed levels of each model run). These figures come from a loaded machine. On a quiet one the replica stage took 28 s (Results, above) against 40 to 46 s here, and a second model bench at a load average of about 8 gave 122.5 s for the nominal stages and 94.5 s for the seed stages.
+
+## Driver tables, DJ run and transition run
+
+In a model bench run at tt_25c before the changes below, these three stages took 84 s (transition run), 70 s (DJ run) and 44 s (the tables stage, which holds the driver tables and the channel step) of every nominal chain. CI runs that chain 13 times. We measured each deck alone on the corner headers and schematic netlist of the model bench's runs at tt_25c and ss_100c, with the codes of their calibrate stage (c10 = c01 = 16, which is what the tables are built at). The machine was loaded by other benches, so CPU times drift by 10 to 20 % from run to run, and the Newton iterations are the steadier measure.
+
+### Where the time went
+
+- The level deck solved 32 operating points from scratch, each in about 65 iterations of source stepping, on a driver side whose identical parallel legs were not merged (1,042 FinFETs against 782 merged). The step deck ran the same unmerged side over 300 ps (181 time points, 580 iterations).
+- The DJ deck spent 771 of its 5,173 iterations on the operating point, in dynamic gmin stepping, and the rest on 1,168 time points, most of them set by the 2 ps largest step.
+- The transition deck already merges its legs (1,662 FinFETs). Its operating point takes 94 iterations, and the 1,159 time points take 4,127, so nearly all of it is the transient at its 2 ps largest step.
+
+### Changes
+
+- **Merged legs.** The level and step decks run on the netlist with identical parallel legs merged, as the lane and transition decks do. The 32 levels stayed within 1 µV and the step's time points and iterations did not change.
+- **DJ operating point.** The DJ deck goes straight to source stepping (`noopiter gminsteps=0`), which converged in 76 iterations in place of 771 and gave the same waves (dj_pp_ps and level_delay_ps equal to 0.1 fs at tt_25c). A DJ deck whose source stepping fails runs once more with gmin stepping. None of the DJ runs at tt_25c, ss_100c and ff_0c needed it.
+- **DJ step and saved nets.** The DJ deck runs at the lane's 2.25 ps largest step and saves only the 67 vectors that its check writes. The serializer bench's own deck is unchanged.
+
+Two more cuts of the level deck were tried and not kept. Solving codes 0 and 31 only and drawing straight lines through code 16 kept every level within 0.02 mV of the single-bit sums at tt_25c and ss_100c, and taking the ffe 0 levels from the ffe 6 states whose post symbol is the complement of the main one matched them to 1 µV. Both would give 20 operating points in place of 32. But a straight line hides the weight of each trim bit from the model, so a trim whose bits were out of order or off weight would stop the chain at its linearity check instead of showing in the trained eye, and the ffe 0 states would rest on the tap select working as drawn. The deck keeps its 32 measured states.
+
+The transition deck is unchanged. At a 2.25 ps largest step it took 9 % fewer iterations, but one delay moved by 0.136 ps at ff_0c, over our limit of 0.1 ps.
+
+### Trials
+
+Each row is one deck against the same deck before the change, on the schematic. Limits of a change: 0.1 mV for a level, 0.2 mV for a step sample, 0.1 ps for dj_pp_ps, level_delay_ps and a transition delay.
+
+| run | corner | CPU before and after | Newton iterations | largest change of the table |
+|---|---|---|---|---|
+| level deck, legs merged (32 points) | tt_25c | 28.3 s, 21.3 s | 2,082, 2,082 | 0.001 mV |
+| level deck, each point from the previous solution (no `noopiter`) | tt_25c | 21.3 s, 38.9 s | 2,082, 5,023 | not kept |
+| level deck, fixed source steps (`srcsteps` 4 or 10) | tt_25c | | | no operating point, not kept |
+| driver tables (levels and step), legs merged, 20 states (not kept) | tt_25c | 36.7 s, 15.6 s | | level +0.011 mV (level 2 at c10 = 11), step 0.000 mV |
+| driver tables (levels and step), legs merged, 20 states (not kept) | ss_100c | 15.3 s after | | level −0.020 mV (level 1 at c01 = 11), step 0.001 mV |
+| DJ deck, source stepping | tt_25c | 68.5 s, 59.8 s | 5,173, 4,478 | none |
+| DJ deck, 2.25 ps | tt_25c | 68.5 s, 64.2 s | 5,173, 4,930 | level_delay_ps −0.026 ps |
+| DJ deck, all changes | tt_25c | 68.5 s, 59.1 s | 5,173, 4,235 | level_delay_ps −0.026 ps, dj_pp_ps −0.008 ps |
+| DJ deck, all changes | ss_100c | 59.8 s after | 4,362 after | dj_pp_ps +0.033 ps (0.743 to 0.776 ps) |
+| DJ deck, all changes | ff_0c | 49.7 s, 37.4 s | 5,277, 4,356 | dj_pp_ps +0.039 ps (1.099 to 1.138 ps) |
+| transition deck, 2.25 ps | tt_25c | 88.2 s, 65.7 s | 4,127, 3,747 | −0.083 ps (1 to 2) |
+| transition deck, 2.25 ps | ss_100c | 67.0 s after | 3,742 after | −0.038 ps (2 to 0) |
+| transition deck, 2.25 ps, codes of tt_25c | ff_0c | 60.9 s, 58.4 s | 4,076, 3,707 | −0.136 ps (1 to 0), not kept |
+
+CPU is user and system time of ngspice. The two runs of a row ran side by side only in the ff_0c rows; the others ran minutes apart. The ff_0c decks had the header of that corner, and the transition decks the tt_25c codes, since no ff_0c chain had run.
+
+### Model bench
+
+The model bench ran at tt_25c on the tree before the change and after it (schematic, one run each, a few minutes apart at a load average of 3 to 6), and at ss_100c after it, against a run before it at a higher load. CPU seconds of the three stages from `cpu.txt`:
+
+| stage | tt_25c before | tt_25c after | ss_100c before | ss_100c after |
+|---|---|---|---|---|
+| transitions (unchanged) | 58.1 | 56.7 | 87.0 | 56.0 |
+| dj | 46.2 | 38.3 | 75.2 | 39.1 |
+| tables | 30.3 | 17.7 | 45.1 | 17.2 |
+| replica (unchanged, for the load) | 32.1 | 31.4 | 42.1 | 30.7 |
+
+At tt_25c the DJ run and the tables stage came down from 76.5 to 56.0 s. Every code of the nominal case and of the eight seeds was the same at both corners, and so were the flags, sigma_vth_mv and the logic bench's cases. At tt_25c every printed figure was the same except the AMI model's eye figures, which moved by 0.07 mV at most (ami_eye_upper_height_v, 145.86 to 145.94 mV), and rlm_trained_pct stayed at 99.21 %. At ss_100c the trained RLM figures moved by up to 0.05 points: rlm_nominal_pct went from 99.81 to 99.86 % and rlm_trained_pct from 99.71 to 99.69 % (seed 3). Building the params and running the nominal case again on the ss_100c tables with one table taken back from the earlier run gave 99.84 % with the earlier dj.tab and 99.83 % with the earlier levels.tab, so both tables share the move.
+
+These model bench runs had the 20-state level deck that was not kept. With its 32 states on merged legs the level deck took 21.3 s against 28.3 s at tt_25c (first table of this section), with every level within 1 µV of the unmerged deck.
