@@ -1,9 +1,8 @@
 #!/usr/bin/env bash
 # usage: bash benches/flow.sh   (from the project root, in $SIGNOFF_DIR)
 # Runs the flow through detailed routing and extraction and times the extracted result
-# at the slow and fast corners. NUM_CORES sets the flow's threads. Unless given they are
-# half the cores that nproc reports, at most four. Under signoff nproc gives the one core
-# that signoff allots to a bench (OMP_NUM_THREADS), so the bench routes on one thread.
+# at the slow and fast corners. NUM_CORES sets the flow's threads. Unless it is set, the
+# flow takes half of the machine's online cores, at least one and at most four.
 set -euo pipefail
 
 root=$PWD
@@ -11,7 +10,9 @@ cd "$SIGNOFF_DIR"
 work=$PWD/orfs
 results=$work/results/asap7/kahlevel_logic/base
 logs=$work/logs/asap7/kahlevel_logic/base
-cores=$(nproc)
+# The online cores come from getconf, because nproc follows OMP_NUM_THREADS, which
+# signoff sets to 1 for every bench.
+cores=$(getconf _NPROCESSORS_ONLN)
 default_threads=$(( cores / 2 > 4 ? 4 : (cores / 2 < 1 ? 1 : cores / 2) ))
 threads=${NUM_CORES:-$default_threads}
 

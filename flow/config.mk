@@ -19,6 +19,13 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
+# CELLS
+# The multi-input AND-OR and OR-AND cells hold most of the detailed router's first-pass
+# violations on M2, so synthesis and repair leave them out. The platform sets its own list
+# after this file, so this one is an override and repeats the platform's patterns.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
+    AO221* AO222* AO32* AO33* OA211* OA22* OA221* OA222* OA3* OR5* AOI221* AOI222* OAI221* OAI222*
+
 # FLOORPLAN
 # Two sites of padding beside each cell in global placement (one in detailed placement)
 # ease pin access on M2, which took most of the global router's time without them.
@@ -28,6 +35,10 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.65
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# REPORTS
+# No bench reads the flow's metric reports, which time the design again at every step.
+export SKIP_REPORT_METRICS = 1
 
 # TIMING REPAIR
 # The margins cover the difference between the global router's parasitics and the

@@ -9,6 +9,20 @@ foreach library $::env(STA_LIBERTY) {
 read_db $::env(STA_RESULTS)/6_final.odb
 read_spef $::env(STA_RESULTS)/6_final.spef
 
+# TIMING MODELS
+# The flow reads a Liberty copy without the cells that it keeps out, so a placed cell
+# without a timing model stops the run here instead of leaving its paths untimed.
+set untimed {}
+foreach master [lsort -unique [lmap inst [[ord::get_db_block] getInsts] {$inst getMaster}]] {
+  set signals [lmap mterm [$master getMTerms] {expr {[$mterm getSigType] eq "SIGNAL"}}]
+  if {[lsearch $signals 1] >= 0 && [get_lib_cells -quiet */[$master getName]] eq ""} {
+    lappend untimed [$master getName]
+  }
+}
+if {$untimed ne ""} {
+  error "no Liberty cell for [join $untimed {, }]"
+}
+
 set ::clock_tree_built 1
 source $::env(STA_SDC)
 
