@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # LANE_SYMBOLS sets the count of checked symbols, LANE_RUNS the ngspice runs that share
-# them, LANE_DIVIDER_STATE (0 or 1) the dividers' start state, and LANE_PLOT a path for
-# the far-pad eye. LANE_CODES names a codes file to run in place of the chain's, for
-# design runs only.
+# them, LANE_LEAD_WORDS the words that each run sends ahead of its checked symbols,
+# LANE_DIVIDER_STATE (0 or 1) the dividers' start state, and LANE_PLOT a path for the
+# far-pad eye. LANE_CODES names a codes file to run in place of the chain's, for design
+# runs only.
 set -euo pipefail
 root=$PWD
 cd "$SIGNOFF_DIR"
@@ -12,7 +13,7 @@ words=$root/build/logic/words.txt
 chain=$root/benches/chain.sh
 model_wave=$root/build/model/kahlevel_wave
 plot=${LANE_PLOT:-eye.png}
-runs=${LANE_RUNS:-3}
+runs=${LANE_RUNS:-2}
 
 loud() {
     echo "WARNING: $*"
@@ -46,7 +47,7 @@ ic=$(awk -v s="$state" '$1 == s { print $3 }' "$root/lane/divider_states.txt")
 
 python3 "$root/benches/lane_deck.py" --root "$root" --header "$SIGNOFF_HEADER" \
     --netlist "$SIGNOFF_NETLIST" --codes "$codes" --words "$words" \
-    --symbols "${LANE_SYMBOLS:-127}" --runs "$runs" \
+    --symbols "${LANE_SYMBOLS:-127}" --runs "$runs" --lead-words "${LANE_LEAD_WORDS:-1}" \
     --divider-ic "$ic" --ck2g-parity "$parity" --out .
 folders=()
 for (( index = 0; index < runs; index++ )); do

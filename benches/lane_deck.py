@@ -23,7 +23,7 @@ PREAMBLE = (0x0F, 0x47)        # the first word of PRBS7, held through the opera
 PREAMBLE_END = 40e-12
 LEAD_WORDS = 1                 # words sent ahead of each run's checked symbols
 CHECKED = 127
-RUNS = 3
+RUNS = 2
 MAX_LATENCY = 1.15e-9          # latency search range; the lane measures 0.93 to 1.03 ns
 MAX_STEP = 2.25e-12            # within 1 mV of a 2 ps step on the far-pad samples at every corner
 OP_STOP = 1e-12                # end of the shared operating point's run, before any edge
@@ -539,7 +539,7 @@ def write(args, folder):
     they share, and the model's symbols and timing."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    parts = split(args.words, args.symbols, args.runs)
+    parts = split(args.words, args.symbols, args.runs, args.lead)
 
     args.netlist = read_netlist(pathlib.Path(args.netlist_file).read_text())
     for cell in KIT_CELLS:
@@ -591,6 +591,8 @@ def main(argv=None):
     decks.add_argument("--words", required=True, help="words recorded from the logic, MSB LSB in hex a line")
     decks.add_argument("--symbols", type=int, default=CHECKED)
     decks.add_argument("--runs", type=int, default=RUNS)
+    decks.add_argument("--lead-words", type=int, default=LEAD_WORDS, dest="lead",
+                       help="words sent ahead of each run's checked symbols")
     decks.add_argument("--divider-ic", default="", help="node=value,... for the dividers' start state")
     decks.add_argument("--ck2g-parity", type=int, choices=(0, 1), default=0,
                        help="1 when ck2g first rises on the second rising edge of ck0")

@@ -58,6 +58,7 @@ class Arguments:
     header = "header.spice"
     symbols = 127
     runs = 4
+    lead = 1
     divider_ic = [("xslice.xclock.xdiv1.state", "0")]
     ck2g_parity = 0
     merge = True
@@ -175,6 +176,19 @@ def test_split_starts_on_words_with_lead_and_trail(arguments):
         assert len(part.words) * 8 > part.checked[1]
         assert part.words == arguments.words[part.first_word:part.first_word + len(part.words)]
     assert [part.first_word for part in lane_deck.split(arguments.words, 127, 4)] == [0, 4, 8, 12]
+
+
+def test_bench_splits_into_two_runs(arguments):
+    parts = lane_deck.split(arguments.words)
+    assert [(part.first_word, part.checked) for part in parts] == [(0, (8, 72)), (8, (8, 71))]
+
+
+def test_split_with_two_lead_words(arguments):
+    parts = lane_deck.split(arguments.words, 127, 2, lead=2)
+    assert [part.first_word for part in parts] == [0, 8]
+    assert [part.checked for part in parts] == [(16, 80), (16, 79)]
+    checked = [8 * part.first_word + index for part in parts for index in range(*part.checked)]
+    assert checked == list(range(16, 143))
 
 
 @pytest.mark.parametrize("symbols, runs, counts", [(32, 4, [8, 8, 8, 8]), (127, 1, [127]), (40, 2, [24, 16])])

@@ -1,6 +1,6 @@
 # Lane run time
 
-CI runs the lane bench four times (tt_25c, ss_100c, ff_0c, and ss_100c with the wire loads doubled), so one bench's transistor runs must stay near 1,000 CPU seconds, and its wall time under about 15 minutes on a loaded 8-core machine. The bench now checks the 127 symbols in three ngspice runs that start together from one shared operating point, on a netlist with the driver's parallel legs merged, at a 2.25 ps maximum step. At tt_25c that costs 880 to 930 CPU seconds and 6 minutes of wall time, against about 1,390 CPU seconds for the four runs of the previous bench.
+CI runs the lane bench four times (tt_25c, ss_100c, ff_0c, and ss_100c with the wire loads doubled), so one bench's transistor runs must stay near 1,000 CPU seconds, and its wall time under about 15 minutes on a loaded 8-core machine. The bench now checks the 127 symbols in two ngspice runs that start together from one shared operating point, on a netlist with the driver's parallel legs merged, at a 2.25 ps maximum step. At tt_25c the two runs take 26,495 Newton iterations against 30,324 for three runs, which is 670 to 830 CPU seconds depending on the machine's load, and about 8 minutes of wall time with the code chain (Two runs, below).
 
 ## Where the time goes
 
@@ -65,7 +65,7 @@ At ss with the wire loads doubled the far pad stays at one level for several UI 
 
 ## CPU figures of the bench
 
-The bench takes the CPU of each ngspice run from the shell's `times` and prints `op_cpu_s`, `cal_cpu_s`, `run0_cpu_s` to `run2_cpu_s`, the time points of each run, `codes_cpu_s` for the code chain, `lane_cpu_s` for all that follows the chain, and `lane_wall_s`. ngspice's own "Transient analysis time" is elapsed time and reads high on a loaded machine.
+The bench takes the CPU of each ngspice run from the shell's `times` and prints `op_cpu_s`, `cal_cpu_s`, a `runN_cpu_s` and the time points of each run, `codes_cpu_s` for the code chain, `lane_cpu_s` for all that follows the chain, and `lane_wall_s`. ngspice's own "Transient analysis time" is elapsed time and reads high on a loaded machine.
 
 ## Stored vectors
 
@@ -109,3 +109,67 @@ A B source whose value is `pwl()` of time gives the same 100 ohm and 200 ohm sou
 The bench with B sources at full length (tt_25c, three runs, the same codes as that sign-off run) gave 26,170 iterations against 30,266 and 6,034 time points against 7,454, for a `lane_cpu_s` of 929 s (op 21 s, runs 323, 296 and 282 s) against 1,082 s (op 20 s, runs 382, 336 and 338 s) under the heavier load of the whole sign-off run. Every bit was right in both. The eye heights moved by +0.45, -0.20 and +0.52 mV, the swing by 0.03 mV, the energy by -0.12% and the latency by 0.45 ps. The middle eye width moved by -0.0056 UI (0.6997 to 0.6942), although `eye_width_ui`, the lower eye, moved by only 0.0001 UI. The far-pad samples moved by 2.77 mV at most and 1.03 mV rms. That is outside the 1 mV and 0.005 UI that a change of the bench must hold, so the bench keeps its `pulse` and `pwl` sources and their breakpoints.
 
 Two runs in place of three, with the bench otherwise unchanged (tt_25c, full length, the same codes), simulate 11.3 ns in place of 13.0 ns and took 26,469 iterations against 30,266, for a `lane_cpu_s` of 905 s (op 18 s, runs 451 and 430 s) and 7.9 minutes of wall time. Every bit was right again, but the lower and upper eyes opened by 2.7 and 2.4 mV, the swing by 2.2 mV, and `eye_width_ui` fell by 0.0026 UI. The samples of the two benches differ by 1.29 mV at most, and the largest differences are all at the first four symbols that runs 1 and 2 of the three-run bench check (symbols 56 to 59 and 96 to 100). One lead word is therefore not quite enough history for the channel, and the first symbols of a run sit about 1 mV off. At tt those symbols set the lower and upper eye heights, so moving the run boundaries moves those figures by more than their resolution, and the bench stays at three runs.
+
+## Smooth bench sources
+
+We replaced every `pulse` and `pwl` source of the run decks by a B source of a smooth function of time, so that a run had no breakpoint after its start. Each clock phase was vdd/2 (1 + tanh(k (sin(2 pi f (t - t0)) - cos(pi d)))) with f = 4 GHz and duty cycle d. At d = 0.5, k = 5.50 gives the 16 ps from 10 to 90 % of the 20 ps ramps, and t0 puts the first half-supply crossing of each phase where its ramp had it. A second tanh term held each phase at its start level until 12 ps, because ck0 and ck180 would otherwise still be ending an edge of the previous period at t = 0. Each word source became a sum of tanh steps with the 12 ps 10-90 % time of the 15 ps ramps.
+
+Both decks ran as a short deck (one run of symbols 8 to 23, 2.7 ns, tt_25c, schematic, with the chain's codes of the tt_25c lane bench in build/signoff/kahlevel.sim.lane), each at 2.25 ps and at 1 ps from the same shared operating point. The runs are in build/signoff/lane_short_trials, and the smooth deck at 2.25 ps in build/signoff/lane_short_new. Each row is against the same deck at 1 ps. Sample differences are taken at the 1 ps run's sampling instants, with the difference at each run's own instants in brackets, and the eye columns list the lower, middle and upper eye. The machine's load was 7 to 11, so the CPU seconds run high for the iterations.
+
+| deck, maximum step | iterations | time points | CPU | largest and rms sample difference | eye heights | eye widths | latency |
+|---|---|---|---|---|---|---|---|
+| pulse and pwl, 2.25 ps | 6,100 | 1,528 | 229 s | 2.51, 1.28 mV (1.60, 0.65 mV) | +0.05, +0.17, +0.54 mV | +0.0020, +0.0018, +0.0014 UI | +1.06 ps |
+| smooth, 2.25 ps | 5,281 | 1,239 | 172 s | 3.94, 1.92 mV (2.02, 0.76 mV) | +0.19, +0.18, +0.50 mV | +0.0034, +0.0005, +0.0046 UI | +1.48 ps |
+| smooth, 2 ps | 5,729 | 1,379 | 203 s | 3.13, 1.56 mV (1.54, 0.60 mV) | +0.15, +0.10, +0.32 mV | +0.0008, 0.0000, +0.0038 UI | +1.19 ps |
+| smooth, 2.25 ps, `trtol=3` | 6,238 | 1,500 | 235 s | 2.14, 1.25 mV (1.71, 0.69 mV) | +0.19, +0.03, +0.62 mV | +0.0101, +0.0084, +0.0004 UI | +1.04 ps |
+| smooth, 2.5 ps, `trtol=2` | 7,086 | 1,731 | 258 s | 2.12, 1.15 mV (1.17, 0.52 mV) | +0.63, -0.23, +0.61 mV | +0.0130, +0.0094, -0.0056 UI | +0.70 ps |
+| pulse and pwl, 1 ps | 10,601 | 2,969 | 360 s | | 146.56, 137.77, 152.44 mV | 0.7466, 0.7075, 0.7467 UI | 949.92 ps |
+| smooth, 1 ps | 9,890 | 2,713 | 336 s | | 146.58, 137.77, 152.42 mV | 0.7470, 0.7077, 0.7478 UI | 949.46 ps |
+
+At 2.25 ps the smooth deck takes 13% fewer iterations and 19% fewer time points, as the B sources of `pwl()` did, and it falls as far behind its own 1 ps run as they did (3.94 against 2.51 mV, 1.48 against 1.06 ps). The pulse deck takes 537 steps shorter than 2.2 ps, 468 of them within 2.5 ps of a clock corner, and the smooth deck takes 73. Without those steps on the clock edges the lag of Gear's rule grows with the step. At 2 ps the smooth deck still lags 0.13 ps more and its upper eye width is 0.0038 UI off, for 6% fewer iterations. A tighter `trtol` costs more iterations than the pulse deck and moves the eye widths by up to 0.013 UI. No smooth deck is as accurate as the pulse deck for fewer iterations, so the bench keeps its `pulse` and `pwl` sources.
+
+## Two runs
+
+With the sources unchanged, the whole bench ran at tt_25c with one run, with two runs of one or two lead words, and with three runs, on the schematics and with the chain's codes (the same codes in every bench). One run has no run boundary and serves as the reference. A Newton iteration took 25 to 38 ms as the load of the machine changed, so the iterations compare the benches better than the CPU seconds. The wall time includes the code chain (143 to 254 CPU seconds on two simulator processes in these benches), and the load is the one-minute load average seen during the bench.
+
+| bench (build/signoff/) | runs, lead words | simulated | iterations | time points | CPU of the runs | `lane_cpu_s` | wall | load |
+|---|---|---|---|---|---|---|---|---|
+| kahlevel.sim.lane | 3, 1 | 13.05 ns | 30,324 | 7,472 | 929 s | 959 s | 9.1 min | not recorded |
+| lane_three | 3, 1 | 13.05 ns | 30,324 | 7,472 | 833 s | 859 s | 8.0 min | 8 |
+| lane_two | 2, 1 | 11.34 ns | 26,495 | 6,512 | 668 s | 691 s | 7.7 min | 8 to 4 |
+| lane_two_lead2 | 2, 2 | 12.34 ns | 28,970 | 7,101 | 1,086 s | 1,115 s | 14.7 min | 8 to 10 |
+| lane_one | 1, 1 | 9.64 ns | 22,800 | 5,561 | 862 s | 894 s | 18.2 min | 6 to 10 |
+
+The samples of each bench against those of the one run, at the one run's sampling instants, with symbols k and k + 127 taken as the same symbol:
+
+| bench | largest sample difference | rms | largest at |
+|---|---|---|---|
+| three runs | 1.46 mV | 0.56 mV | the first symbols of run2 (96 to 101) |
+| two runs | 1.19 mV | 0.33 mV | the first symbols of run1 (72 to 76) |
+| two runs, two lead words | 1.04 mV | 0.29 mV | symbols 91 and 136 to 139 |
+
+Every figure of the four benches (eyes lower, middle and upper):
+
+| figure | one run | three runs | two runs | two runs, two lead words |
+|---|---|---|---|---|
+| bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 of 254 |
+| eye heights (mV) | 138.95, 120.46, 141.97 | 137.56, 119.98, 141.15 | 140.18, 120.02, 143.47 | 139.87, 120.02, 143.47 |
+| eye widths (UI) | 0.6226, 0.6928, 0.6820 | 0.6232, 0.6915, 0.6825 | 0.6207, 0.6930, 0.6820 | 0.6204, 0.6928, 0.6812 |
+| outer swing (mVppd) | 452.1 | 451.3 | 453.5 | 453.6 |
+| latency (ps) | 946.72 | 946.52 | 947.07 | 947.07 |
+| energy (pJ/bit) | 0.30476 | 0.30473 | 0.30476 | 0.30573 |
+| model error (%) | 6.71 | 6.77 | 6.69 | 6.62 |
+| Vpi over outer swing | 2.0082 | 2.0118 | 2.0022 | 2.0019 |
+
+The benches find their latencies up to 0.55 ps apart on the flat optimum of the latency search, and that alone moves the heights and the swing by up to 1.5 mV. Taken at the one run's latency (946.72 ps) every bench is within 1.0 mV and 0.0015 UI of the one run:
+
+| at 946.72 ps | eye heights (mV) | eye widths (UI) | outer swing (mVppd) |
+|---|---|---|---|
+| one run | 138.95, 120.46, 141.96 | 0.6226, 0.6928, 0.6820 | 452.14 |
+| three runs | 138.42, 119.85, 142.04 | 0.6224, 0.6914, 0.6818 | 452.17 |
+| two runs | 138.74, 119.46, 141.98 | 0.6221, 0.6931, 0.6832 | 452.11 |
+| two runs, two lead words | 138.34, 119.46, 141.98 | 0.6218, 0.6928, 0.6824 | 452.17 |
+
+One run takes 25% fewer iterations than three, but the bench took 18.2 minutes at a load of 6 to 10, over the 15 minutes that it may take under the load of CI. Its operating point and run alone, with the codes given and no chain, took 9.5 minutes on a machine whose load fell from 6 to 1 (build/signoff/lane_one_again, 552 CPU seconds for the run), so even a quiet machine leaves little room. A second lead word costs 2,500 iterations for no gain in the figures. Two runs with one lead word take 12.6% fewer iterations and 12.8% fewer time points than three runs, and their samples are closer to the one run's (0.33 against 0.56 mV rms), because only one run starts part way through the pattern. Their longest run takes 13,383 iterations against 11,010, so the runs' share of the wall time grows by about a fifth. The bench therefore runs two runs (run0 checks symbols 8 to 71, run1 symbols 72 to 134). Against three runs its tt figures move by +2.6, +0.0 and +2.3 mV of eye height and -0.0025 UI of `eye_width_ui`, and at a common sampling instant by less than 0.4 mV and 0.002 UI, so the moves come from the latency search and not from the run boundaries. The earlier trial of two runs (Profile and trials against the bench sources) saw moves of the same size, 2.7 and 2.4 mV.
+
+At ss_100c the two-run bench (build/signoff/lane_ss_two, schematic, the chain's codes at that corner) found no bit error in 254, a worst eye of 0.6145 UI, eye heights of 126.7, 113.8 and 129.7 mV, an outer swing of 0.4299 Vppd, 0.2699 pJ/bit, a latency of 986.8 ps and a model error of 3.87%. The three runs of the CI run of commit c491aed gave 0.6144 UI, 127, 113 and 130 mV, 0.4303 Vppd, 0.270 pJ/bit and 4.22% (kahlevel, Results). Its runs took 12,580 and 12,362 iterations, 301 and 293 CPU seconds after an operating point of 55 s, for a `lane_cpu_s` of 654 s and 8.0 minutes of wall time at a load of about 5.
