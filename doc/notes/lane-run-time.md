@@ -173,3 +173,21 @@ The benches find their latencies up to 0.55 ps apart on the flat optimum of the 
 One run takes 25% fewer iterations than three, but the bench took 18.2 minutes at a load of 6 to 10, over the 15 minutes that it may take under the load of CI. Its operating point and run alone, with the codes given and no chain, took 9.5 minutes on a machine whose load fell from 6 to 1 (build/signoff/lane_one_again, 552 CPU seconds for the run), so even a quiet machine leaves little room. A second lead word costs 2,500 iterations for no gain in the figures. Two runs with one lead word take 12.6% fewer iterations and 12.8% fewer time points than three runs, and their samples are closer to the one run's (0.33 against 0.56 mV rms), because only one run starts part way through the pattern. Their longest run takes 13,383 iterations against 11,010, so the runs' share of the wall time grows by about a fifth. The bench therefore runs two runs (run0 checks symbols 8 to 71, run1 symbols 72 to 134). Against three runs its tt figures move by +2.6, +0.0 and +2.3 mV of eye height and -0.0025 UI of `eye_width_ui`, and at a common sampling instant by less than 0.4 mV and 0.002 UI, so the moves come from the latency search and not from the run boundaries. The earlier trial of two runs (Profile and trials against the bench sources) saw moves of the same size, 2.7 and 2.4 mV.
 
 At ss_100c the two-run bench (build/signoff/lane_ss_two, schematic, the chain's codes at that corner) found no bit error in 254, a worst eye of 0.6145 UI, eye heights of 126.7, 113.8 and 129.7 mV, an outer swing of 0.4299 Vppd, 0.2699 pJ/bit, a latency of 986.8 ps and a model error of 3.87%. The three runs of the CI run of commit c491aed gave 0.6144 UI, 127, 113 and 130 mV, 0.4303 Vppd, 0.270 pJ/bit and 4.22% (kahlevel, Results). Its runs took 12,580 and 12,362 iterations, 301 and 293 CPU seconds after an operating point of 55 s, for a `lane_cpu_s` of 654 s and 8.0 minutes of wall time at a load of about 5.
+
+At ff_0c two runs and three ran one after the other with the chain's codes at that corner (build/signoff/lane_ff_two and lane_ff_three, schematic). Every run finished under Gear's rule and KLU.
+
+| ff_0c | two runs | three runs |
+|---|---|---|
+| iterations | 14,801 and 14,626 | 12,095, 10,830 and 10,611 |
+| CPU of the runs | 546 and 527 s | 386, 330 and 338 s |
+| `lane_cpu_s`, wall | 1,113 s, 12.3 min | 1,102 s, 9.8 min |
+| load | 2 to 5 | 5 to 15 |
+| bit errors | 0 of 254 | 0 of 254 |
+| eye heights (mV) | 153.4, 123.9, 154.8 | 148.9, 124.1, 151.0 |
+| eye widths (UI) | 0.6372, 0.6886, 0.6797 | 0.6409, 0.6865, 0.6819 |
+| outer swing (Vppd) | 0.4791 | 0.4752 |
+| latency (ps) | 924.45 | 923.50 |
+| energy (pJ/bit) | 0.3576 | 0.3576 |
+| model error (%) | 5.35 | 5.66 |
+
+Two runs take 12.3% fewer iterations at ff_0c, but a run took 37 ms an iteration against 31 ms for the three runs, so the CPU seconds came out alike. The latencies lie 0.95 ps apart, and at the three runs' latency the two benches differ by 0.35, -1.98 and -0.08 mV of eye height, up to 0.0022 UI of eye width and 0.05 mV of swing. The samples differ by 1.99 mV at most and 0.50 mV rms at the three runs' sampling instants. The two-run bench at ff_0c is the longest lane bench, 12.3 minutes on a lightly loaded machine, so under the load of CI it may come close to the 15 minutes.
