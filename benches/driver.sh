@@ -85,15 +85,23 @@ if [ $seeds -eq 0 ]; then
     python3 "$helper" measure "$SIGNOFF_VDD" codes.txt || exit 1
     cpu_mark dc
 else
-    dc_deck codes.txt levels > dc.sp || exit 1
-    run dc.sp dc.log driver_dc_done
+    # The nominal case runs every trim state, its levels and end states first and those
+    # of c10 and c01 side by side.
+    for part in ends trim_upper trim_lower; do
+        dc_deck codes.txt $part > dc_$part.sp || exit 1
+    done
+    (run dc_ends.sp dc_ends.log driver_dc_done && run dc_trim_upper.sp dc_trim_upper.log driver_dc_done) &
+    upper=$!
+    run dc_trim_lower.sp dc_trim_lower.log driver_dc_done
+    wait $upper || exit 1
     cpu_mark dc_nominal
 
-    # Two rows of seeds, odd and even, run side by side.
-    seed_decks levels $(seq 1 $seeds)
+    # Every seed runs its levels and its four end trim states, in two rows of seeds, odd
+    # and even, side by side.
+    seed_decks ends $(seq 1 $seeds)
     seed_row() {
         for seed in "$@"; do
-            run seed$seed/dc_levels.sp seed$seed/dc_levels.log driver_dc_done
+            run seed$seed/dc_ends.sp seed$seed/dc_ends.log driver_dc_done
         done
     }
     seed_row $(seq 1 2 $seeds) &
@@ -102,7 +110,7 @@ else
     wait $odd || exit 1
     cpu_mark dc_seeds
 
-    # The trim states run on the seed whose levels lie furthest from 50 ohm, those of
+    # The seed whose levels lie furthest from 50 ohm runs the other trim states, those of
     # c10 and of c01 side by side.
     worst=$(python3 "$helper" worst_seed "$SIGNOFF_VDD" $seeds) || exit 1
     seed_decks trim_upper $worst

@@ -98,8 +98,9 @@ def deck_dc(args):
 
 
 def dc_text(args):
-    """The DC states of one part: all, levels (the first four), trim (the others), or
-    trim_upper and trim_lower (the trim states of c10, then of c01)."""
+    """The DC states of one part: all, levels (the first four), ends (the levels and the four
+    end trim states), trim (every trim state), or trim_upper and trim_lower (the trim states
+    of c10, then of c01, without the end states)."""
     part = args[5] if len(args) > 5 else "all"
     if part not in PARTS:
         raise SystemExit("no DC part %r" % part)
@@ -155,9 +156,14 @@ def state_sources(codes):
     return [table.index(state) for state in table]
 
 
-PARTS = {"all": lambda number: True, "levels": lambda number: number < 4, "trim": lambda number: number >= 4,
-         "trim_upper": lambda number: 4 <= number < 36, "trim_lower": lambda number: number >= 36}
-TRIM_PARTS = ("trim_upper", "trim_lower")   # the worst seed's trim states, as two decks run side by side
+# c10 at 0 and 31, then c01 at 0 and 31, each with the other code at its nominal value
+END_STATES = (4, 35, 36, 67)
+PARTS = {"all": lambda number: True, "levels": lambda number: number < 4,
+         "ends": lambda number: number < 4 or number in END_STATES, "trim": lambda number: number >= 4,
+         "trim_upper": lambda number: 4 <= number < 36 and number not in END_STATES,
+         "trim_lower": lambda number: number >= 36 and number not in END_STATES}
+SEED_PART = "ends"                          # every seed and the nominal case
+TRIM_PARTS = ("trim_upper", "trim_lower")   # the nominal case and the worst seed, two decks side by side
 
 
 def cases(codes):
@@ -283,9 +289,15 @@ def read_raw(path):
 def read_states(pattern, count, sources=None):
     """The raw files pattern % 0 .. count - 1, two points each, as one table; sources
     names the file of each state where one state serves another."""
+    return read_files(pattern, [number if sources is None else sources[number] for number in range(count)])
+
+
+def read_files(pattern, numbers):
+    """The raw files pattern % number for each number given, two points each, as one table."""
     raw = {}
-    for number in range(count):
-        path = pattern % (number if sources is None else sources[number])
+    count = len(numbers)
+    for number in numbers:
+        path = pattern % number
         table, points = read_raw(path)
         if points != 2:
             raise SystemExit("%s has %d points" % (path, points))
@@ -376,14 +388,34 @@ def trim_results(raw, vdd, levels):
         ("trim_up_pct", 100.0 * ((upper[31] - lower[31]) - eye) / eye),
         ("trim_down_pct", 100.0 * (eye - (upper[0] - lower[0])) / eye),
         # one middle level alone, the other at its nominal code
-        ("trim_level_up_pct", 100.0 * min(upper[31] - upper[16], lower[16] - lower[31]) / eye),
-        ("trim_level_down_pct", 100.0 * min(upper[16] - upper[0], lower[0] - lower[16]) / eye),
+        ("trim_level_up_pct", one_level(upper, lower, eye)[0]),
+        ("trim_level_down_pct", one_level(upper, lower, eye)[1]),
         ("trim_step_pct", 100.0 * ((upper[17] - upper[16]) + (lower[16] - lower[17])) / 2 / eye),
         ("rlm_linear_pct", best[0]),
         ("code_linear_hi", best[1]),
         ("code_linear_lo", best[2]),
     ]
     return impedances, drops, eye, figures
+
+
+def one_level(upper, lower, eye):
+    """Middle-eye gain at code 31 and loss at code 0 of one middle level alone, the other at
+    16, in % of the eye at 16/16; the smaller of c10 and c01 each."""
+    return (100.0 * min(upper[31] - upper[16], lower[16] - lower[31]) / eye,
+            100.0 * min(upper[16] - upper[0], lower[0] - lower[16]) / eye)
+
+
+def end_results(raw, vdd, levels):
+    """Impedances, FET drops and one-level trim figures of the four end trim states, read
+    in the order of END_STATES, with the levels of the same case at 16/16."""
+    upper, lower, impedances = {16: levels[2]}, {16: levels[1]}, []
+    for k, (side, code) in enumerate([(upper, 0), (upper, 31), (lower, 0), (lower, 31)]):
+        side[code], z = pair(raw, 2 * k)
+        impedances.append(z)
+    eye = levels[2] - levels[1]
+    if eye <= 0:
+        raise SystemExit("middle eye %g V is not positive" % eye)
+    return impedances, fet_drops(raw, vdd, range(8)), one_level(upper, lower, eye)
 
 
 def summary(impedances, drops, levels, level_impedances, middle_eye):
@@ -406,8 +438,9 @@ def measure(args):
 
 
 # MISMATCH SEEDS
-# The nominal case and every seed run the four levels, each seed at its own codes and
-# with its own draws in seedN/. The seed furthest from 50 ohm then runs the trim states.
+# The nominal case and every seed run the four levels and the four end trim states, each
+# seed at its own codes and with its own draws in seedN/. The nominal case and the seed
+# furthest from 50 ohm run every other trim state too.
 
 def deck_seeds(args):
     """seedN/dc_PART.sp for each seed given: the DC deck at the seed's codes, flattened
@@ -465,6 +498,14 @@ def seed_levels(seed, vdd):
     return level_results(read_states("seed%d/case%%03d.raw" % seed, 4), vdd)
 
 
+def nominal_trim_codes(path):
+    """The codes of a case whose trim figures are read against code 16."""
+    codes = read_codes(path)
+    if codes["c10"] != 16 or codes["c01"] != 16:
+        raise SystemExit("%s: the trim states need c10 = c01 = 16" % path)
+    return codes
+
+
 def worst_seed(seeds, results):
     """The seed whose level impedances lie furthest from 50 ohm, the lowest on a tie."""
     return max(range(1, seeds + 1), key=lambda seed: deviation(results[seed][1]))
@@ -480,35 +521,51 @@ def measure_seeds(args):
     vdd, seeds, worst = float(args[0]), int(args[1]), int(args[2])
     if seeds < 1:
         raise SystemExit("no mismatch seeds")
-    read_codes("codes.txt")
-    levels, nominal_impedances, drops = level_results(read_states("case%03d.raw", 4), vdd)
+    codes = nominal_trim_codes("codes.txt")
+    raw = read_states("case%03d.raw", len(states(codes)), state_sources(codes))
+    levels, nominal_impedances, drops = level_results(raw, vdd)
+    impedances, nominal_drops, _, nominal_trim = trim_results(raw, vdd, levels)
+    impedances += nominal_impedances
+    drops += nominal_drops
+    moves = {"nominal": [value for name, value in nominal_trim if name.startswith("trim_level_")]}
+
     results = {seed: seed_levels(seed, vdd) for seed in range(1, seeds + 1)}
     if worst_seed(seeds, results) != worst:
         raise SystemExit("seed %d ran the trim states, but seed %d is the worst" % (worst, worst_seed(seeds, results)))
-    sigmas = {seed_sigma(seed) for seed in range(1, seeds + 1)} | {seed_sigma(worst, part) for part in TRIM_PARTS}
+    sigmas = {seed_sigma(seed, SEED_PART) for seed in range(1, seeds + 1)}
+    sigmas |= {seed_sigma(worst, part) for part in TRIM_PARTS}
     if len(sigmas) != 1:
         raise SystemExit("the seeds were drawn with different sigmas: %s" % sorted(sigmas))
+    for seed in range(1, seeds + 1):
+        nominal_trim_codes("seed%d/codes.txt" % seed)
+        end_raw = read_files("seed%d/case%%03d.raw" % seed, END_STATES)
+        end_impedances, end_drops, moves["seed%d" % seed] = end_results(end_raw, vdd, results[seed][0])
+        impedances += results[seed][1] + end_impedances
+        drops += results[seed][2] + end_drops
 
     # the trim states must see the same draws and codes as the seed's level states
     for part in TRIM_PARTS:
-        if circuit("seed%d/dc_%s.sp" % (worst, part)) != circuit("seed%d/dc_levels.sp" % worst):
+        if circuit("seed%d/dc_%s.sp" % (worst, part)) != circuit("seed%d/dc_%s.sp" % (worst, SEED_PART)):
             raise SystemExit("seed %d: the %s deck is not the circuit of its level deck" % (worst, part))
-    codes = read_codes("seed%d/codes.txt" % worst)
     raw = read_states("seed%d/case%%03d.raw" % worst, len(states(codes)), state_sources(codes))
     trim_impedances, trim_drops, eye, trim = trim_results(raw, vdd, results[worst][0])
+    impedances += trim_impedances
+    drops += trim_drops
 
-    impedances = nominal_impedances + trim_impedances
-    for seed_result in results.values():
-        impedances += seed_result[1]
-        drops += seed_result[2]
-    figures = summary(impedances, drops + trim_drops, levels, nominal_impedances, levels[2] - levels[1])
+    figures = summary(impedances, drops, levels, nominal_impedances, levels[2] - levels[1])
     figures += [("mismatch_seeds", seeds), ("sigma_vth_mv", sigmas.pop()), ("trim_seed", worst),
                 ("trim_seed_middle_eye_v", eye), ("trim_seed_impedance_min_ohm", min(trim_impedances)),
-                ("trim_seed_impedance_max_ohm", max(trim_impedances))] + trim
+                ("trim_seed_impedance_max_ohm", max(trim_impedances))]
+    figures += [(name, value) for name, value in trim if not name.startswith("trim_level_")]
+    figures += [("trim_level_up_pct", min(up for up, _ in moves.values())),
+                ("trim_level_down_pct", min(down for _, down in moves.values()))]
+    for case, (up, down) in moves.items():
+        figures += [("%s_trim_level_up_pct" % case, up), ("%s_trim_level_down_pct" % case, down)]
     for seed, (seed_level_values, seed_impedances, _) in results.items():
         figures += [("seed%d_impedance_level%d_ohm" % (seed, i), z) for i, z in enumerate(seed_impedances)]
         figures += [("seed%d_middle_eye_v" % seed, seed_level_values[2] - seed_level_values[1])]
-    print("trim figures from seed %d, whose level impedances lie furthest from %g ohm" % (worst, TARGET_OHM))
+    print("trim figures from seed %d, whose level impedances lie furthest from %g ohm; one-level trim"
+          " figures from every case" % (worst, TARGET_OHM))
     report(figures)
 
 

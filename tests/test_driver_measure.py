@@ -621,9 +621,11 @@ def test_sets_deck_states(tmp_path):
 
 # DC PARTS
 
-@pytest.mark.parametrize("part, first, last, count", [("all", 0, 67, 66), ("levels", 0, 3, 4), ("trim", 4, 67, 62),
-                                                      ("trim_upper", 4, 35, 31), ("trim_lower", 36, 67, 31)])
-def test_dc_deck_parts(tmp_path, part, first, last, count):
+@pytest.mark.parametrize("part, numbers", [
+    ("all", range(68)), ("levels", range(4)), ("ends", [0, 1, 2, 3, 4, 35, 36, 67]), ("trim", range(4, 68)),
+    ("trim_upper", range(5, 35)), ("trim_lower", range(37, 67)),
+])
+def test_dc_deck_parts(tmp_path, part, numbers):
     path = tmp_path / "codes.txt"
     path.write_text(CODES)
     import contextlib
@@ -632,9 +634,9 @@ def test_dc_deck_parts(tmp_path, part, first, last, count):
     with contextlib.redirect_stdout(text):
         driver_dc.deck_dc(["header.spice", "cells.spice", "/project", str(path), str(VDD), part])
     deck = text.getvalue()
-    assert deck.count("dc vterm") == count
     written = [int(number) for number in re.findall(r"write case(\d+)\.raw", deck)]
-    assert written == [number for number in range(first, last + 1) if number not in (20, 52)]
+    assert written == [number for number in numbers if number not in (20, 52)]
+    assert deck.count("dc vterm") == len(written)
     # a part starts from its own first state, so every trim and level source is set in it
     assert deck.split("dc vterm")[0].count("alter vth") == 5 and "alter vd11 dc = 0" in deck.split("dc vterm")[0]
 
@@ -650,11 +652,11 @@ def test_dc_deck_unknown_part(tmp_path):
 SEEDS = 8
 
 
-def seed_note(folder, seed, part="levels", sigma=15.0, stream=1, instances=1958, draw="1.5e-02"):
+def seed_note(folder, seed, part=driver_dc.SEED_PART, sigma=15.0, stream=1, instances=1958, draw="1.5e-02"):
     (folder / ("dc_%s.sp" % part)).write_text(
         "* driver DC bench\n* mismatch: seed %d, sigma %g mV, %d transistor instances, stream %d\n"
         "n.xdrv.n1 pad d11 0 0 nmos_lvt nfin=1 l=20n delvtrand=%s\n.control\n%s\n.endc\n" %
-        (seed, sigma, instances, stream, draw, "write case000.raw all" if part == "levels" else "write case004.raw all"))
+        (seed, sigma, instances, stream, draw, "write case000.raw all" if part == driver_dc.SEED_PART else "write case005.raw all"))
 
 
 def write_seeds(folder, impedance=None, level=None, drops=None, worst=None, notes=None):
@@ -725,6 +727,61 @@ def test_seeds_figures(tmp_path, monkeypatch, capsys):
     assert sum(name.endswith("_ohm") and name.startswith("seed") for name in figures) == 4 * SEEDS
 
 
+def slopes(table):
+    """Levels with c10 moving level 2 up and c01 moving level 1 down, at each case's own slopes in V a code."""
+    def level(seed, index, upper, lower):
+        upper_slope, lower_slope = table.get(seed, (0.002, 0.001))
+        return [0.20, 0.288 - lower_slope * (lower - 16), 0.42 + upper_slope * (upper - 16), 0.50][index]
+    return level
+
+
+def test_seeds_one_level_known_answer(tmp_path, monkeypatch, capsys):
+    # c10 moves 2 mV a code, c01 1 mV, so c01 sets both figures: 15 and 16 mV of a 132 mV eye
+    bench = write_seeds(tmp_path, level=slopes({}), worst=1)
+    figures, out = measure_seeds(bench, monkeypatch, capsys, 1)
+    assert close(figures["trim_level_up_pct"], 100 * 0.015 / 0.132)
+    assert close(figures["trim_level_down_pct"], 100 * 0.016 / 0.132)
+    for case in ["nominal"] + ["seed%d" % seed for seed in range(1, SEEDS + 1)]:
+        assert close(figures[case + "_trim_level_up_pct"], 100 * 0.015 / 0.132), case
+    assert "one-level trim figures from every case" in out
+
+
+@pytest.mark.parametrize("case", [0, 1, 4, 8])
+@pytest.mark.parametrize("weak", ["c10", "c01"])
+def test_seeds_one_level_worst_case(tmp_path, monkeypatch, capsys, case, weak):
+    # one case, the nominal or a seed that is not the trim seed, moves one level by 0.5 mV a
+    # code; its figures are the rows, whichever code and case it is
+    slow = (0.0005, 0.002) if weak == "c10" else (0.002, 0.0005)
+    bench = write_seeds(tmp_path, level=slopes({case: slow}), worst=1)
+    figures, _ = measure_seeds(bench, monkeypatch, capsys, 1)
+    assert close(figures["trim_level_up_pct"], 100 * 0.0075 / 0.132)
+    assert close(figures["trim_level_down_pct"], 100 * 0.008 / 0.132)
+    name = "nominal" if case == 0 else "seed%d" % case
+    assert close(figures[name + "_trim_level_up_pct"], 100 * 0.0075 / 0.132)
+    # the trim seed's own figures stay its own
+    assert close(figures["trim_up_pct"], 100 * (0.0075 + 0.030) / 0.132 if case == 1 else 100 * 0.045 / 0.132)
+
+
+@pytest.mark.parametrize("wrong", ["c10", "c01"])
+def test_seeds_one_level_swapped_side(tmp_path, monkeypatch, capsys, wrong):
+    # a seed whose level moves inward with its code reads negative, never as a gain
+    slope = (-0.002, 0.001) if wrong == "c10" else (0.002, -0.001)
+    bench = write_seeds(tmp_path, level=slopes({6: slope}), worst=1)
+    figures, _ = measure_seeds(bench, monkeypatch, capsys, 1)
+    moved = 0.030 if wrong == "c10" else 0.015
+    assert close(figures["trim_level_up_pct"], -100 * moved / 0.132)
+    assert close(figures["trim_level_down_pct"], -100 * (0.032 if wrong == "c10" else 0.016) / 0.132)
+
+
+def test_seeds_end_impedances_count(tmp_path, monkeypatch, capsys):
+    # the end states of a seed that is not the trim seed bound the impedance rows
+    table = {(2, 0, 16): 44.5, (1, 16, 31): 55.5}
+    bench = write_seeds(tmp_path, impedance=lambda seed, *state: table.get(state, 50.0) if seed == 7 else 50.0,
+                        worst=1)
+    figures, _ = measure_seeds(bench, monkeypatch, capsys, 1)
+    assert close(figures["impedance_min_ohm"], 44.5) and close(figures["impedance_max_ohm"], 55.5)
+
+
 @pytest.mark.parametrize("high, low", [(2, 7), (7, 2)])
 @pytest.mark.parametrize("high_wins", [True, False])
 def test_worst_seed_either_side_and_order(tmp_path, monkeypatch, capsys, high, low, high_wins):
@@ -774,6 +831,7 @@ def test_seeds_wrong_trim_seed(tmp_path, monkeypatch, capsys):
     "no seed folder", "missing level raw", "missing trim raw", "missing codes", "garbled codes", "truncated raw",
     "no note", "no trim note", "note of another seed", "note of the replica stream", "other sigma", "no instances",
     "levels out of order", "trim draws differ", "trim deck cut", "no lower trim note", "lower trim draws differ",
+    "missing end raw", "missing nominal trim raw", "seed trim codes off 16", "nominal trim codes off 16",
 ])
 def test_seeds_damaged(tmp_path, monkeypatch, capsys, damage):
     bench = write_seeds(tmp_path, impedance=lambda seed, index, *codes: 52.0 if seed == 3 else 50.0, worst=3)
@@ -792,7 +850,7 @@ def test_seeds_damaged(tmp_path, monkeypatch, capsys, damage):
         path = bench / "seed4" / "case001.raw"
         path.write_text(path.read_text()[:-40])
     elif damage == "no note":
-        (bench / "seed5" / "dc_levels.sp").unlink()
+        (bench / "seed5" / "dc_ends.sp").unlink()
     elif damage == "no trim note":
         (bench / "seed3" / "dc_trim_upper.sp").write_text("* driver DC bench\n.include cells.spice\n")
     elif damage == "no lower trim note":
@@ -800,7 +858,7 @@ def test_seeds_damaged(tmp_path, monkeypatch, capsys, damage):
     elif damage == "note of another seed":
         seed_note(bench / "seed5", 4)
     elif damage == "note of the replica stream":
-        (bench / "seed2" / "dc_levels.sp").write_text(
+        (bench / "seed2" / "dc_ends.sp").write_text(
             "* driver DC bench\n* mismatch: seed 2, sigma 15 mV, 1958 transistor instances\n")
     elif damage == "other sigma":
         seed_note(bench / "seed3", 3, "trim_upper", sigma=10.0)
@@ -810,6 +868,14 @@ def test_seeds_damaged(tmp_path, monkeypatch, capsys, damage):
         seed_note(bench / "seed3", 3, "trim_upper", draw="-1.5e-02")
     elif damage == "lower trim draws differ":
         seed_note(bench / "seed3", 3, "trim_lower", draw="-1.5e-02")
+    elif damage == "missing end raw":
+        (bench / "seed6" / "case067.raw").unlink()
+    elif damage == "missing nominal trim raw":
+        (bench / "case050.raw").unlink()
+    elif damage == "seed trim codes off 16":
+        (bench / "seed2" / "codes.txt").write_text(CODES.replace("c01 = 16", "c01 = 17"))
+    elif damage == "nominal trim codes off 16":
+        (bench / "codes.txt").write_text(CODES.replace("c10 = 16", "c10 = 15"))
     elif damage == "trim deck cut":
         path = bench / "seed3" / "dc_trim_lower.sp"
         path.write_text(path.read_text().split(".control")[0])
@@ -867,6 +933,11 @@ def test_seed_decks(tmp_path, monkeypatch):
     replica = dict(mismatch.flatten(nominal, 2)[1])["n.xdrv.n1"]
     driver = dict(mismatch.flatten(nominal, 2, stream=mismatch.STREAMS["driver"])[1])["n.xdrv.n1"]
     assert float(draws[2][0]) == pytest.approx(driver, abs=1e-9) and replica != pytest.approx(driver, abs=1e-6)
+    driver_dc.deck_seeds([str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), str(tmp_path), str(VDD),
+                          "ends", "5"])
+    ends = (tmp_path / "seed5" / "dc_ends.sp").read_text()
+    assert re.findall(r"write case(\d+)\.raw", ends) == ["000", "001", "002", "003", "004", "035", "036", "067"]
+    assert driver_dc.circuit(tmp_path / "seed5" / "dc_ends.sp") == driver_dc.circuit(tmp_path / "seed5" / "dc_levels.sp")
     driver_dc.deck_seeds([str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), str(tmp_path), str(VDD),
                           "trim", "5"])
     trim = (tmp_path / "seed5" / "dc_trim.sp").read_text()
