@@ -2,7 +2,9 @@
 # usage: bash benches/flow.sh   (from the project root, in $SIGNOFF_DIR)
 # Runs the flow through detailed routing and extraction and times the extracted result
 # at the slow and fast corners. NUM_CORES sets the flow's threads. Unless it is set, the
-# flow takes half of the machine's online cores, at least one and at most four.
+# flow takes half of the machine's online cores, at least one and at most two. Four
+# threads cost about a third more CPU than two for a route that is no longer the
+# longest run of CI.
 set -euo pipefail
 
 root=$PWD
@@ -13,7 +15,7 @@ logs=$work/logs/asap7/kahlevel_logic/base
 # The online cores come from getconf, because nproc follows OMP_NUM_THREADS, which
 # signoff sets to 1 for every bench.
 cores=$(getconf _NPROCESSORS_ONLN)
-default_threads=$(( cores / 2 > 4 ? 4 : (cores / 2 < 1 ? 1 : cores / 2) ))
+default_threads=$(( cores / 2 > 2 ? 2 : (cores / 2 < 1 ? 1 : cores / 2) ))
 threads=${NUM_CORES:-$default_threads}
 
 fail() {

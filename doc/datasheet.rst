@@ -688,7 +688,7 @@ kit's model card has no junction section, so the wire loads stand for the
 junctions too. The lane bench feeds the four clock phases through 100 ohm with
 20 ps edges and the PRBS7 words of the logic through kit flip-flops clocked by
 ck2g behind three kit buffers. Its far end is the project's channel model and the
-modulator's pads and 100 ohm termination. The 127 symbols are split into three
+modulator's pads and 100 ohm termination. The 127 symbols are split into two
 runs from one shared operating point, each with its own warm-up, and integrated
 with Gear's rule at a 2.25 ps maximum step under KLU.
 
@@ -982,10 +982,12 @@ two-flop synchronizers, and mon_value, mon_ack_sel and mon_ack_tag are read only
 while the synchronized acknowledge is high, so all of them are false paths.
 
 The flow bench (``flow``) runs the script through detailed routing and extraction
-on half the cores that ``nproc`` reports, at most four, unless ``NUM_CORES`` is set.
-Under ``signoff`` a bench is allotted one core, so in CI the flow routes on one
-thread, and ``make flow`` runs the same bench on ``FLOW_CORES`` threads (4 unless
-given). The bench times the routed logic one corner at a time, each with its own
+on half of the machine's online cores, at least one and at most two, unless
+``NUM_CORES`` is set, and ``make flow`` runs the same bench on ``FLOW_CORES``
+threads (4 unless given). Synthesis and repair leave out the multi-input AND-OR and
+OR-AND cells (AO221, AO222, AO32, AO33, OA211, OA22, OA221, OA222, OA3, OR5, AOI221,
+AOI222, OAI221, OAI222), at whose pins the detailed router met most of its
+first-pass violations, and every step reads a Liberty copy without them. The bench times the routed logic one corner at a time, each with its own
 Liberty and the parasitics that the flow extracted, with the constraints read again
 on the built clock tree. Its route violations are the detailed router's count after
 the last iteration of its last run, and that run must complete and print a count.

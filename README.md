@@ -141,9 +141,11 @@ with the clocks running and after the release. The parameter files in
 The logic goes through the kit's stock OpenROAD flow for ASAP7 by one script
 (`flow/run.sh`) at 2 GHz and 1 GHz with a 5 % derate. The flow bench runs it
 through detailed routing and extraction and times the extracted result at the slow
-and fast corners. It takes half the cores that `nproc` reports, at most four,
-unless `NUM_CORES` is set. Under `signoff` a bench is allotted one core, so CI
-routes on one thread, and `make flow` runs the same bench on `FLOW_CORES` threads.
+and fast corners. It takes half of the machine's online cores, at least one and at
+most two, unless `NUM_CORES` is set, and `make flow` runs the same bench on
+`FLOW_CORES` threads. Synthesis and repair leave out the multi-input AND-OR and
+OR-AND cells, at whose pins the detailed router met most of its first-pass
+violations, and every step reads a Liberty copy without them.
 
 Each of the five planted faults failed the row that it aims at in the same CI run:
 

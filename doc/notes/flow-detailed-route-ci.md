@@ -83,3 +83,7 @@ signoff sets OMP_NUM_THREADS=1 for every bench, so nproc gave 1 and the bench ro
 | flow_fault, bench with the hold-repair fault | 1 | 13.4 | 13.5 | 48.3, -70.8, 122.7, -38.0 | 0 |
 
 All figures are from the extracted layout. flow_final gave the same slacks, cells and violation counts as flow_cand to the last digit, so the route repeats for a given setting, also on two threads. It cost less CPU than flow_cand while the machine carried less other work (load average about 5 against 8), and its first pass took 296 against 379 CPU seconds. The fault still fails flow_hold_fast, and the logic without hold repair has 3,475 cells.
+
+## Threads
+
+In the CI run of commit 773ee26 the flow bench ran on four threads and took 21.1 CPU minutes and 14.6 minutes of wall time at a load average of 9 to 15, and the hold-repair fault 18.7 CPU minutes and 7.7 minutes. Two runs of the same flow side by side on four threads, at a load average of about 8, took 1,158 CPU seconds and 462 s of wall time with libgomp's default wait policy and 1,131 s and 451 s with `OMP_WAIT_POLICY=PASSIVE`, so idle threads spinning is not where the extra time goes. On two threads the bench took 14.3 CPU minutes and 8.2 minutes of wall time (flow_final above). Four threads therefore cost about a third more CPU than two, and in that CI run the flow was no longer CI's longest run (the lane benches took up to 20.7 minutes). The bench now takes at most two threads.
