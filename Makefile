@@ -6,7 +6,7 @@ CELLS := $(filter-out sym,$(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sc
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 XSCHEM_FLAGS := -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
 
-.PHONY: all deps cells channel test lane lane-startup study signoff clean
+.PHONY: all deps cells channel test lane lane-startup lane-mixed-start study signoff clean
 
 # Each block adds its build and test targets to these lists in its own fragment.
 BUILD_TARGETS :=
@@ -47,6 +47,13 @@ lane: deps all
 lane-startup: deps all
 	LANE_DIVIDER_STATE=1 LANE_PLOT=$(CURDIR)/build/eye_startup.png \
 	    signoff sim $(CONFIG) lane --corner tt_25c --at wirescale=1.0 --out build/signoff/lane_startup
+
+# MIXED DIVIDER START STATES
+lane-mixed-start: lane-mixed-start-2 lane-mixed-start-3
+
+lane-mixed-start-%: deps all
+	LANE_DIVIDER_STATE=$* LANE_PLOT=$(CURDIR)/build/eye_mixed_start_$*.png \
+	    signoff sim $(CONFIG) lane --corner tt_25c --at wirescale=1.0 --out build/signoff/lane_mixed_start_$*
 
 # LINEAR CHANNEL STUDY
 study: deps all

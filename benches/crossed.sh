@@ -12,8 +12,8 @@ config=signoff/kahlevel.toml
 # name | corner | overrides | block benches | benches run only on request
 crossings() {
     cat <<'TABLE'
-slow_cold      | ss_100c | temp=0                  | serializer driver calibration | model
-fast_hot_low   | ff_0c   | temp=100 vdd=0.665      | serializer driver calibration | model
+slow_cold      | ss_100c | temp=0                  | serializer driver calibration | model lane
+fast_hot_low   | ff_0c   | temp=100 vdd=0.665      | serializer driver calibration | model lane
 passives_slow  | ss_100c | rscale=0.85 cscale=0.85 | serializer driver calibration |
 passives_fast  | ff_0c   | rscale=1.15 cscale=1.15 | serializer driver calibration |
 clocks_skewed  | ss_100c | qskew=3e-12 duty=0.48   | serializer                    |
@@ -67,6 +67,8 @@ run() {
     for pair in $overrides; do
         at+=(--at "$pair")
     done
+    # The lane's stretch row would add a run with every wire load doubled.
+    [ "$bench" != lane ] || at+=(--at wirescale=1.0)
 
     echo "crossed: $bench at $corner $overrides" >&2
     TIMEFORMAT='%U %S'

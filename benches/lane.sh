@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
 # LANE_SYMBOLS sets the count of checked symbols, LANE_RUNS the ngspice runs that share
 # them, LANE_LEAD_WORDS the words that each run sends ahead of its checked symbols,
-# LANE_DIVIDER_STATE (0 or 1) the dividers' start state, and LANE_PLOT a path for the
-# far-pad eye. LANE_CODES names a codes file to run in place of the chain's, for design
-# runs only.
+# LANE_DIVIDER_STATE (0 to 3, lane/divider_states.txt) the dividers' start state, and
+# LANE_PLOT a path for the far-pad eye. LANE_CODES names a codes file to run in place of
+# the chain's, for design runs only.
 set -euo pipefail
 root=$PWD
 cd "$SIGNOFF_DIR"

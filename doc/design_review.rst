@@ -276,7 +276,8 @@ and worked cases by arithmetic. Two faults came out.
        start-up and warm-up.
      - CI over its CPU limit
      - The table was recomputed from measured runs. The shared operating
-       point and three runs in place of four cut the overhead (DR16).
+       point and fewer runs (three in place of four, later two) cut the
+       overhead (DR16).
      - CPU time printed by ``.ci/run``.
 
 The reviewer also named, as not checked, the capacitance of the driver's

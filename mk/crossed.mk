@@ -4,12 +4,15 @@
 CROSSED_RUNS := $(shell bash benches/crossed.sh runs)
 CROSSED_EXTRA := $(shell bash benches/crossed.sh runs extra)
 
-.PHONY: crossed crossed-model crossed-table $(addprefix crossed-,$(CROSSED_RUNS) $(CROSSED_EXTRA))
+.PHONY: crossed crossed-model crossed-lane crossed-table $(addprefix crossed-,$(CROSSED_RUNS) $(CROSSED_EXTRA))
 
 crossed: $(addprefix crossed-,$(CROSSED_RUNS))
 	bash benches/crossed.sh table
 
-crossed-model: $(addprefix crossed-,$(CROSSED_EXTRA))
+crossed-model: $(addprefix crossed-,$(filter %.model,$(CROSSED_EXTRA)))
+	bash benches/crossed.sh table
+
+crossed-lane: $(addprefix crossed-,$(filter %.lane,$(CROSSED_EXTRA)))
 	bash benches/crossed.sh table
 
 crossed-table:

@@ -1,6 +1,6 @@
 # Lane: the 127 symbols in three runs
 
-The first lane checked its 127 symbols in one ngspice run of 11.6 ns. With KLU that run took 1,242 CPU seconds (tt, schematic), and its wall time was as long, so the lane alone set the length of CI. The bench now splits the symbols into three runs that start together, each in its own folder (`run0` to `run2`), and measures the far pad over all of them at once. The first split used four runs; the note on the lane's run time shows why three now meet the CPU budget with the shortest wall time.
+The first lane checked its 127 symbols in one ngspice run of 11.6 ns. With KLU that run took 1,242 CPU seconds (tt, schematic), and its wall time was as long, so the lane alone set the length of CI. The bench now splits the symbols into three runs that start together, each in its own folder (`run0` to `run2`), and measures the far pad over all of them at once. The first split used four runs, and later three. The bench now runs two, whose samples lie closer to one unbroken run's and which cost 12.6 % fewer iterations than three (the note on the lane's run time).
 
 ## Split
 
