@@ -48,7 +48,8 @@ each crossing and bench, each into its own folder ``build/crossed/CROSSING/BENCH
 It keeps the printout beside that folder and then writes ``build/crossed/table.txt``
 with every row of the bench (met, missed or not measured), all figures that the bench
 printed, and the CPU seconds of the run. ``make crossed-model`` adds the model bench at
-the two temperature and supply crossings. The target is not part of ``make all`` or
+the two temperature and supply crossings, and ``make crossed-lane`` the lane bench
+(wirescale 1 only). The target is not part of ``make all`` or
 ``make test``.
 
 A run counts as failed when signoff printed no figures for it, or when the

@@ -614,18 +614,18 @@ the three corners.
 Two planted faults aim at the logic and fail logic_failures. calibration_timeout
 keeps the time-out flag low when calibration gives up. monitor_no_handshake takes
 mon_value in the cycle after mon_req rises instead of waiting for the acknowledge.
-In the CI run of commit c491aed calibration_timeout failed 3 checks (zq_open,
+In the CI run of commit 10980a0 calibration_timeout failed 3 checks (zq_open,
 zq_short and search_budget ended without the time-out flag), and
-monitor_no_handshake failed 20 checks in 12 of the 29 cases: every monitor case,
-the five cases that train after a calibration (each ended under 95 % of optical
-RLM), and a restart during training, whose run did not keep its length.
+monitor_no_handshake failed 18 checks in 11 of the 29 cases: every monitor case,
+four cases that train after a calibration, and a start of calibration during
+training.
 
 Codes
 -----
 
 The lane bench runs the codes that the logic found on the model at the same
 corner (``signoff sim signoff/kahlevel.toml lane``, nominal case, schematic block
-tables). The codes below are those of the CI run of commit c491aed, from the lane
+tables). The codes below are those of the CI run of commit 10980a0, from the lane
 bench's chain at each corner.
 
 .. list-table::
@@ -638,22 +638,22 @@ bench's chain at each corner.
      - c10, c01
      - cmp_trim
    * - tt_25c
-     - 16, 15
+     - 16, 13
      - 28, 33
-     - 38, 24
-     - 10, 12
+     - 34, 28
+     - 12, 13
      - 15
    * - ss_100c
-     - 23, 23
+     - 23, 21
      - 39, 32
-     - 31, 43
-     - 9, 11
+     - 28, 46
+     - 11, 13
      - 15
    * - ff_0c
-     - 10, 9
+     - 10, 7
      - 30, 27
-     - 40, 17
-     - 11, 12
+     - 36, 21
+     - 13, 13
      - 15
 
 Channel and modulator
@@ -738,7 +738,7 @@ Measured figures
 ----------------
 
 The source column says whether a figure comes from the schematic (ngspice) or the
-model. Every figure comes from the CI run of commit c491aed (``.ci/run`` on a clean
+model. Every figure comes from the CI run of commit 10980a0 (``.ci/run`` on a clean
 clone, whose ``signoff run`` runs each bench at each corner). The lane figures come from its lane
 bench at the corner named (127 PRBS7 symbols, 254 bits, checked at the far pad). 254 bits prove
 no low error rate, they show that the lane carries the pattern. The other benches
@@ -761,68 +761,68 @@ and ``model``.
      - 0
      - lane, schematic
    * - worst eye width
-     - 0.623 UI
-     - 0.614 UI
-     - 0.641 UI
+     - 0.621 UI
+     - 0.611 UI
+     - 0.638 UI
      - 0.45 UI at ss
      - lane, schematic
    * - eye widths, lower, middle, upper
-     - 0.623, 0.691, 0.683 UI
-     - 0.614, 0.676, 0.659 UI
-     - 0.641, 0.686, 0.682 UI
+     - 0.621, 0.690, 0.681 UI
+     - 0.611, 0.677, 0.660 UI
+     - 0.638, 0.685, 0.676 UI
      - 
      - lane, schematic
    * - eye heights, lower, middle, upper
-     - 138, 120, 141 mV
-     - 127, 113, 130 mV
-     - 149, 124, 151 mV
+     - 142, 118, 144 mV
+     - 127, 113, 131 mV
+     - 155, 124, 154 mV
      - 
      - lane, schematic
    * - outer swing at the far pad
-     - 0.451 Vppd
-     - 0.430 Vppd
-     - 0.475 Vppd
+     - 0.454 Vppd
+     - 0.431 Vppd
+     - 0.479 Vppd
      - 0.36 Vppd at ss
      - lane, schematic
    * - electrical RLM at the far pad, trained codes
-     - 90.0%
-     - 90.7%
-     - 88.3%
+     - 88.7%
+     - 90.2%
+     - 87.7%
      - 
      - lane, schematic
    * - energy, slice with clock buffers, replica and comparator idle
      - 0.305 pJ/bit
-     - 0.270 pJ/bit
+     - 0.271 pJ/bit
      - 0.358 pJ/bit
      - 0.6 pJ/bit at tt
      - lane, schematic
    * - latency, word flip-flops to far pad
      - 947 ps
      - 987 ps
-     - 923 ps
+     - 925 ps
      - 
      - lane, schematic
    * - largest difference from the model, eye heights and widths
-     - 6.8%
-     - 4.2%
-     - 5.6%
+     - 6.6%
+     - 4.0%
+     - 5.2%
      - 20%
      - lane, schematic and model
    * - model Vpi over the outer swing at the far pad
-     - 2.01
+     - 2.00
      - 
      - 
      - 1.94 to 2.06 at tt
      - lane, schematic and model
    * - worst eye, every wire load doubled
      - 
-     - 0.582 UI
+     - 0.581 UI
      - 
      - 0.40 UI at ss (stretch)
      - lane, schematic
-   * - pad impedance, four levels of the nominal case and 8 seeds, every trim code of the worst seed
-     - 50.3 to 50.8 ohm
-     - 50.6 to 51.4 ohm
+   * - pad impedance, four levels and the end trim states of the nominal case and 8 seeds, every trim code of the nominal case and the worst seed
+     - 50.3 to 50.9 ohm
+     - 50.6 to 51.5 ohm
      - 50.1 to 50.7 ohm
      - 45 to 55 ohm
      - driver, schematic
@@ -839,15 +839,21 @@ and ``model``.
      - 
      - driver, schematic
    * - middle-eye trim range, up and down, worst-impedance seed
-     - 46.9%, 50.1%
-     - 38.5%, 41.1%
-     - 56.8%, 60.7%
+     - 70.6%, 75.4%
+     - 57.2%, 61.2%
+     - 85.7%, 91.4%
+     - 25% each
+     - driver, schematic
+   * - middle-eye move of one level alone, up and down, worst of nominal and 8 seeds
+     - 35.1%, 37.4%
+     - 28.6%, 30.6%
+     - 42.5%, 45.4%
      - 25% each
      - driver, schematic
    * - electrical RLM at the linear trim codes, worst-impedance seed
-     - 99.53%
-     - 99.80%
-     - 99.45%
+     - 99.66%
+     - 99.35%
+     - 98.95%
      - 95% (stretch)
      - driver, schematic
    * - set impedance at zc = 31 and at zc = 0 (outer pull-up, fine codes at their ends)
@@ -899,9 +905,9 @@ and ``model``.
      - 16 ns (CAL_WAIT)
      - calibration, schematic
    * - replica current with cal_sel = 0
-     - 2.0 uA
-     - 31 uA
-     - 0.75 uA
+     - 2.1 uA
+     - 33 uA
+     - 0.78 uA
      - 100 uA
      - calibration, schematic
    * - comparator offset and trim step at VDD/2
@@ -911,9 +917,9 @@ and ``model``.
      - 
      - calibration, schematic
    * - nearest search crossing to a range end
-     - 15.2 codes
+     - 13.1 codes
      - 7.6 codes
-     - 9.5 codes
+     - 7.3 codes
      - 
      - calibration, schematic
    * - wrong window decisions, zq in place, open, shorted
@@ -923,23 +929,25 @@ and ``model``.
      - 0
      - calibration, schematic
    * - optical RLM after training, worst of nominal and 8 seeds
-     - 99.21%
-     - 99.71%
-     - 98.91%
+     - 98.68%
+     - 98.78%
+     - 99.16%
      - 95%
      - model
    * - optical RLM of the IBIS-AMI model, nominal
-     - 99.30%
-     - 99.79%
-     - 99.54%
+     - 99.34%
+     - 99.44%
+     - 99.18%
      - 
      - model (pyibis-ami)
 
 The driver bench runs the nominal case and eight mismatch seeds, each with a 15 mV
 sigma threshold offset on every transistor instance and the codes that the logic
-found on the model for that seed. The seed whose four levels lie furthest from
-50 ohm also runs every trim code, and the trim range and the linear RLM come from
-it (seed 5 at tt_25c and ss_100c, seed 8 at ff_0c). In the same run the logic bench
+found on the model for that seed. Every case also runs the four end trim states
+(c10 or c01 at 0 or 31, the other at 16), and the nominal case and the seed whose
+four levels lie furthest from 50 ohm run every trim code. The one-level trim figures
+are the worst of the nine cases, and the trim range and the linear RLM come from the
+worst-impedance seed (seed 5 at tt_25c and ss_100c, seed 3 at ff_0c). In the same run the logic bench
 ran its 29 cases with no failure, and the reset test found no unknown output
 (Reset, Logic benches).
 
@@ -987,7 +995,8 @@ on half of the machine's online cores, at least one and at most two, unless
 threads (4 unless given). Synthesis and repair leave out the multi-input AND-OR and
 OR-AND cells (AO221, AO222, AO32, AO33, OA211, OA22, OA221, OA222, OA3, OR5, AOI221,
 AOI222, OAI221, OAI222), at whose pins the detailed router met most of its
-first-pass violations, and every step reads a Liberty copy without them. The bench times the routed logic one corner at a time, each with its own
+first-pass violations, and every step reads a Liberty copy without them. The bench
+times the routed logic one corner at a time, each with its own
 Liberty and the parasitics that the flow extracted, with the constraints read again
 on the built clock tree. Its route violations are the detailed router's count after
 the last iteration of its last run, and that run must complete and print a count.
@@ -995,18 +1004,18 @@ The clock periods and the derate are read back from the constraints as each timi
 run applied them. A timing run that reports an error, or a port that the
 constraints name and the netlist lacks, fails the bench. The bench also prints the
 cell count, the cell area and the flow's wall and CPU time, which no row reads. In
-the CI run of commit c491aed the flow and both timing runs took 32.4 minutes of
-wall time and 27.2 CPU minutes on one thread, and CI pays for a flow twice, once in
-the bench and once in the hold-repair fault.
+the CI run of commit 10980a0 the flow and both timing runs took 15.5 minutes of
+wall time and 21.0 CPU minutes on two threads, and CI pays for a flow twice, once in
+the bench and once in the hold-repair fault (11.1 minutes and 18.0 CPU minutes).
 
-The figures below are those of the flow bench in the CI run of commit c491aed
+The figures below are those of the flow bench in the CI run of commit 10980a0
 (detailed route, timed on the extracted parasitics).
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - flow bench, CI run of commit c491aed
+     - flow bench, CI run of commit 10980a0
      - limit
    * - ck2g, ck1g period
      - 0.5 ns, 1.0 ns
@@ -1015,19 +1024,19 @@ The figures below are those of the flow bench in the CI run of commit c491aed
      - 5 %
      - 5 %
    * - setup slack, slow / fast
-     - 48.4 / 123.1 ps
+     - 48.2 / 122.7 ps
      - 0
    * - hold slack, slow / fast
-     - 31.9 / 17.6 ps
+     - 36.7 / 17.2 ps
      - 0
    * - route violations
      - 0 (detailed router)
      - 0
    * - cell area without taps and fill
-     - 463 um2 (3,599 cells), 38 % of the core with the taps
+     - 473 um2 (3,663 cells)
      -
    * - wall and CPU time of the flow and both timing runs
-     - 32.4 min, 27.2 CPU minutes on one thread
+     - 15.5 min, 21.0 CPU minutes on two threads
      -
 
 Beyond the locked corners

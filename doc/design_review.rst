@@ -396,12 +396,19 @@ DR40. No limit was eased, and the per-level trim rows were added to the lock.
        25 % either way, and the trim states ran only on the seed furthest from
        50 ohm.
      - blocks the specification's trim range, which is per level
-     - Not mended yet; open in signoff/pending. The per-level rows trim_level_up
-       and trim_level_down are in the lock and the driver bench prints them. The
-       middle set's trim legs are to be widened until one level alone reaches
-       25 % at every corner, and the trim states are to run on the nominal case
-       and every seed.
-     - Driver bench at three corners (rows trim_level_up and trim_level_down).
+     - Met. Every trim bit of the middle set carries 3 x 2^i/14 of a unit, 1.5
+       times the first cut, with the fixed group's fractional and tap legs
+       rebalanced so that the codes 16/16 stay linear and the tap share holds.
+       The driver bench runs the four end trim states on the nominal calibration
+       and every seed and all 64 on the nominal case and the worst seed. One
+       level alone moves the middle eye by at least +28.6 % and -30.6 % at
+       ss_100c in the CI run of commit 10980a0. With the wider legs, training on
+       trim groups wired in reverse bit order still reaches 96 to 98 % RLM, so
+       the trained RLM row no longer catches that planted fault. It stays listed
+       as a miss in signoff/pending, and the same patch is held to
+       trim_level_down, which it fails at every corner.
+     - Driver bench at three corners (rows trim_level_up and trim_level_down),
+       planted fault trim_bit_order_level.
    * - DR25
      - A mux4 window opens on one phase's rising edge and closes on the previous
        phase's falling edge, so each 1 % of duty error moves rising outputs
@@ -583,16 +590,19 @@ DR40. No limit was eased, and the per-level trim rows were added to the lock.
        minutes at the plan's own targets and 326 at the measured figures, against
        150.
      - CI over its budget
-     - Not mended yet; open in signoff/pending. Every run is to be counted. CI is
-       to carry one impaired-clock lane and the pre-cursor and NRZ lanes at ss
-       only, with the rest as make targets, the seeds at the four end trim states
-       and each model seed's levels from four DC points, and the route is to be
-       budgeted once measured on the leaner logic.
-     - CI time printed by ``.ci/run``. The CI run of commit c491aed took
-       61 min 49 s of wall time and 229.0 CPU minutes on 8 cores, over both
-       the 30 minutes and the 150 CPU minutes. Its flow bench routed on one
-       thread for 32.4 minutes of wall time, and the hold-repair fault routed
-       the flow again for 23.2 minutes after the benches.
+     - Partly mended; the CI time stays open in signoff/pending. Every run is
+       counted. The lane checks its 127 symbols in two runs in place of three,
+       the flow keeps the complex AND-OR cells out and reads a Liberty copy
+       without them (18 to 21 CPU minutes a route in CI against 27 and 23), the
+       replica's comparator trials end once the latch has decided, and the
+       driver tables and the serializer's DJ run take merged legs and a cheaper
+       start. CI is to carry one impaired-clock lane and the pre-cursor and NRZ
+       lanes at ss only, with the rest as make targets.
+     - CI time printed by ``.ci/run``. The CI run of commit 10980a0 took
+       37 min 38 s of wall time and 252.7 CPU minutes on 8 cores, against
+       61 min 49 s and 229.0 for commit c491aed, and it carries the trim states
+       of every seed and a sixth planted fault. The CPU time of each run grows
+       by a third to a half when all 8 cores are busy.
    * - DR39
      - With a synchronous reset on control state, a reset test that samples
        during reset before any clock edge reads every registered output unknown

@@ -40,7 +40,7 @@ and checks that each planted fault fails its row. Only a last line of
 met or not built yet.
 
 Every row of the specification's limits at every corner, from the CI run of
-commit c491aed (`.ci/run` on a clean clone, its `spec/values.csv` written out by
+commit 10980a0 (`.ci/run` on a clean clone, its `spec/values.csv` written out by
 `python3 doc/signoff_table.py`). Values are in the row's unit. rlm_trained comes
 from the model, model_agreement compares the model with the transistors, the logic
 rows come from Verilator and Icarus, the flow rows from the kit's OpenROAD flow
@@ -55,17 +55,17 @@ tt_25c.
 | prbs_bits_typical | at least 254 | 254 |  |  |
 | prbs_errors | at most 0 | 0 | 0 | 0 |
 | prbs_bits | at least 254 | 254 | 254 | 254 |
-| outer_swing | at least 0.36 Vppd |  | 0.4303 |  |
-| eye_width | at least 0.45 UI |  | 0.6144 |  |
-| energy | at most 0.6 pJ/bit | 0.3047 |  |  |
-| model_agreement | at most 20 % | 6.79 | 4.216 | 5.589 |
+| outer_swing | at least 0.36 Vppd |  | 0.4312 |  |
+| eye_width | at least 0.45 UI |  | 0.6108 |  |
+| energy | at most 0.6 pJ/bit | 0.3054 |  |  |
+| model_agreement | at most 20 % | 6.565 | 3.957 | 5.208 |
 | impedance_low | at least 45 Ohm | 50.33 | 50.61 | 50.09 |
-| impedance_high | at most 55 Ohm | 50.83 | 51.39 | 50.66 |
-| trim_range_up | at least 25 % | 46.9 | 38.49 | 56.78 |
-| trim_range_down | at least 25 % | 50.08 | 41.13 | 60.7 |
-| trim_level_up | at least 25 % | 23.42 | 19.24 | 28.35 |
-| trim_level_down | at least 25 % | 25.04 | 20.56 | 30.32 |
-| rlm_trained | at least 95 % | 99.21 | 99.71 | 98.91 |
+| impedance_high | at most 55 Ohm | 50.87 | 51.46 | 50.71 |
+| trim_range_up | at least 25 % | 70.57 | 57.24 | 85.71 |
+| trim_range_down | at least 25 % | 75.37 | 61.16 | 91.4 |
+| trim_level_up | at least 25 % | 35.08 | 28.6 | 42.51 |
+| trim_level_down | at least 25 % | 37.44 | 30.58 | 45.36 |
+| rlm_trained | at least 95 % | 98.68 | 98.78 | 99.16 |
 | driver_seeds | at least 8 | 8 | 8 | 8 |
 | driver_sigma | at least 15 mV | 15 | 15 | 15 |
 | model_seeds | at least 8 | 8 | 8 | 8 |
@@ -77,27 +77,27 @@ tt_25c.
 | flow_serial_clock | at most 0.5 ns | 0.5 |  |  |
 | flow_word_clock | at most 1 ns | 1 |  |  |
 | flow_derate | at least 5 % | 5 |  |  |
-| flow_setup_slow | at least 0 ns | 0.0484 |  |  |
-| flow_hold_slow | at least 0 ns | 0.03193 |  |  |
-| flow_setup_fast | at least 0 ns | 0.1231 |  |  |
-| flow_hold_fast | at least 0 ns | 0.01758 |  |  |
+| flow_setup_slow | at least 0 ns | 0.04825 |  |  |
+| flow_hold_slow | at least 0 ns | 0.03666 |  |  |
+| flow_setup_fast | at least 0 ns | 0.1227 |  |  |
+| flow_hold_fast | at least 0 ns | 0.01721 |  |  |
 | flow_violations | at most 0 | 0 |  |  |
-| eye_width_wires_doubled (wirescale 2.0) | at least 0.4 UI (stretch) |  | 0.5819 |  |
-| rlm_linear | at least 95 % (stretch) | 99.53 | 99.8 | 99.45 |
+| eye_width_wires_doubled (wirescale 2.0) | at least 0.4 UI (stretch) |  | 0.5811 |  |
+| rlm_linear | at least 95 % (stretch) | 99.66 | 99.35 | 98.95 |
 
-That run ended in SIGNOFF OPEN, which is not signed off: 41 of the 43 items of the
-specification passed, and all five planted faults were caught. The two rows that
-it did not meet are the per-level trim rows trim_level_up and trim_level_down,
-which `signoff/pending` lists as open (design review DR24) with seven open items
-that have no row, the CI time among them. Beside it, `make test` passed its 663 tests and the model core's
-419 checks. The run took 61 min 49 s of wall time and 229.0 CPU minutes on 8
-cores, over both the 30 minutes that CI aims at and the 150 CPU minutes of its
-budget (design review DR38).
+That run ended in SIGNOFF OPEN, which is not signed off: all 43 items of the
+specification passed, and five of the six planted faults were caught. The sixth,
+trim_bit_order, no longer fails the trained RLM row since the middle set's trim
+legs were widened, and `signoff/pending` lists it as a miss beside seven open items
+that have no row, the CI time among them. Beside it, `make test` passed its 709
+tests and the model core's 419 checks. The run took 37 min 38 s of wall time and
+252.7 CPU minutes on 8 cores, over both the 30 minutes that CI aims at and the 150
+CPU minutes of its budget (design review DR38).
 
 ## Results
 
 The figures below come from the same CI run (`signoff run
-signoff/kahlevel.toml` on commit c491aed), bench by bench at the corner given. The
+signoff/kahlevel.toml` on commit 10980a0), bench by bench at the corner given. The
 source is the schematic (ngspice, the slice has no layout) unless the model or the
 flow is named. The lane runs the codes that the logic found on the model at the
 same corner.
@@ -105,23 +105,24 @@ same corner.
 | figure | tt_25c | ss_100c | ff_0c | limit | run, source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, far pad | 0 of 254 | 0 of 254 | 0 of 254 | 0 | lane |
-| worst eye width | 0.623 UI | 0.614 UI | 0.641 UI | 0.45 UI at ss | lane |
-| eye heights, lower / middle / upper | 138 / 120 / 141 mV | 127 / 113 / 130 mV | 149 / 124 / 151 mV |  | lane |
-| outer swing, far pad | 0.451 Vppd | 0.430 Vppd | 0.475 Vppd | 0.36 Vppd at ss | lane |
-| energy, slice with clock buffers, replica and comparator idle | 0.305 pJ/bit | 0.270 pJ/bit | 0.358 pJ/bit | 0.6 pJ/bit at tt | lane |
-| largest difference from the model, eye heights and widths | 6.8% | 4.2% | 5.6% | 20% | lane, schematic and model |
-| worst eye with every wire load doubled |  | 0.582 UI |  | 0.40 UI at ss (stretch) | lane |
-| calibrated codes zc_o, zc_m / bp_o, bn_o / bp_m, bn_m | 16, 15 / 28, 33 / 38, 24 | 23, 23 / 39, 32 / 31, 43 | 10, 9 / 30, 27 / 40, 17 |  | lane, model and logic |
-| trained codes c10, c01 | 10, 12 | 9, 11 | 11, 12 |  | lane, model and logic |
-| pad impedance, four levels (nominal and 8 mismatch seeds) and every trim code (worst seed) | 50.3 to 50.8 ohm | 50.6 to 51.4 ohm | 50.1 to 50.7 ohm | 45 to 55 ohm | driver |
-| middle-eye trim range, up / down, worst-impedance seed | 46.9% / 50.1% | 38.5% / 41.1% | 56.8% / 60.7% | 25% each | driver |
+| worst eye width | 0.621 UI | 0.611 UI | 0.638 UI | 0.45 UI at ss | lane |
+| eye heights, lower / middle / upper | 142 / 118 / 144 mV | 127 / 113 / 131 mV | 155 / 124 / 154 mV |  | lane |
+| outer swing, far pad | 0.454 Vppd | 0.431 Vppd | 0.479 Vppd | 0.36 Vppd at ss | lane |
+| energy, slice with clock buffers, replica and comparator idle | 0.305 pJ/bit | 0.271 pJ/bit | 0.358 pJ/bit | 0.6 pJ/bit at tt | lane |
+| largest difference from the model, eye heights and widths | 6.6% | 4.0% | 5.2% | 20% | lane, schematic and model |
+| worst eye with every wire load doubled |  | 0.581 UI |  | 0.40 UI at ss (stretch) | lane |
+| calibrated codes zc_o, zc_m / bp_o, bn_o / bp_m, bn_m | 16, 13 / 28, 33 / 34, 28 | 23, 21 / 39, 32 / 28, 46 | 10, 7 / 30, 27 / 36, 21 |  | lane, model and logic |
+| trained codes c10, c01 | 12, 13 | 11, 13 | 13, 13 |  | lane, model and logic |
+| pad impedance, every level and trim state run (nominal and 8 mismatch seeds) | 50.3 to 50.9 ohm | 50.6 to 51.5 ohm | 50.1 to 50.7 ohm | 45 to 55 ohm | driver |
+| middle-eye trim range, up / down, worst-impedance seed | 70.6% / 75.4% | 57.2% / 61.2% | 85.7% / 91.4% | 25% each | driver |
+| one middle level alone, up / down, worst of nominal and 8 seeds | 35.1% / 37.4% | 28.6% / 30.6% | 42.5% / 45.4% | 25% each | driver |
 | pre-driver edge at the unit gates | 6.2 ps | 8.8 ps | 5.0 ps | 10 ps at ss (budget) | driver |
 | worst retiming setup / hold margin | 63.9 / 56.0 ps | 66.4 / 55.6 ps | 63.3 / 41.6 ps | 15 ps each | serializer |
 | decode MSB to LSB skew | 1.29 ps | 0.35 ps | 0.87 ps | 2 ps (budget) | serializer |
 | calibration settling after a step | 4.0 ns | 6.7 ns | 3.4 ns | 16 ns (CAL_WAIT) | calibration |
-| replica current, calibration idle | 2.0 uA | 31 uA | 0.75 uA | 100 uA | calibration |
-| optical RLM after training, worst of nominal and 8 mismatch seeds | 99.21% | 99.71% | 98.91% | 95% | model |
-| logic flow, setup / hold slack at the slow and fast corners, detailed route, extracted parasitics | 48.4 / 31.9 ps (slow) | | 123.1 / 17.6 ps (fast) | 0 | flow |
+| replica current, calibration idle | 2.1 uA | 33 uA | 0.78 uA | 100 uA | calibration |
+| optical RLM after training, worst of nominal and 8 mismatch seeds | 98.68% | 98.78% | 99.16% | 95% | model |
+| logic flow, setup / hold slack at the slow and fast corners, detailed route, extracted parasitics | 48.2 / 36.7 ps (slow) |  | 122.7 / 17.2 ps (fast) | 0 | flow |
 
 The logic bench (Verilator around the model, 29 self-checking cases) builds its own
 chain at tt_25c and runs every case on those params, and the model bench runs its 12
@@ -147,15 +148,16 @@ most two, unless `NUM_CORES` is set, and `make flow` runs the same bench on
 OR-AND cells, at whose pins the detailed router met most of its first-pass
 violations, and every step reads a Liberty copy without them.
 
-Each of the five planted faults failed the row that it aims at in the same CI run:
+The planted faults in the same CI run:
 
 | fault | what it plants | row | figure with the fault |
 |---|---|---|---|
 | replica_half_units | a replica with half its pull-up units | impedance_low | 34.7, 42.0 and 32.1 ohm at tt_25c, ss_100c and ff_0c (driver bench, lowest pad impedance) |
-| trim_bit_order | the middle trim groups in reverse bit order | rlm_trained | 95.29, 92.88 and 95.72 % at tt_25c, ss_100c and ff_0c (model bench, worst seed), so it fails at ss_100c alone |
+| trim_bit_order | the middle trim groups in reverse bit order | rlm_trained | 97.17, 96.37 and 97.94 % at tt_25c, ss_100c and ff_0c (model bench, worst seed), so the row no longer catches it (a listed miss) |
+| trim_bit_order_level | the same patch | trim_level_down | 7.9, 4.5 and 19.2 % at tt_25c, ss_100c and ff_0c (driver bench, one middle level alone) |
 | calibration_timeout | a calibration time-out that never fires | logic_failures | 3 failures (zq_open, zq_short, search_budget end without the time-out flag) |
-| monitor_no_handshake | training that takes the monitor's value without waiting for its acknowledge | logic_failures | 20 failures in 12 of the 29 cases |
-| flow_hold_repair | a flow script without hold repair | flow_hold_fast | -40.3 ps of hold slack at the fast corner and -75.3 ps at the slow one (flow bench) |
+| monitor_no_handshake | training that takes the monitor's value without waiting for its acknowledge | logic_failures | 18 failures |
+| flow_hold_repair | a flow script without hold repair | flow_hold_fast | -38.0 ps of hold slack at the fast corner and -70.8 ps at the slow one (flow bench) |
 
 `doc/datasheet.rst` has the rest of the figures, and its limitations include two
 findings of the crossed corners, which are run outside CI (the comparator's
@@ -204,21 +206,22 @@ Two commands set everything up on a fresh machine and run it:
 
 Both install the Python packages that the project imports (numpy, matplotlib,
 pytest, pyibis-ami) when they are missing. Other targets: `make lane-startup` (a
-lane run from the other divider start state), `make training-trace` (the model
+lane run from the other divider start state), `make lane-mixed-start` (the lane
+from the two start states in which the dividers disagree), `make training-trace` (the model
 bench at tt and its training plot), `make study` (the linear channel study),
-`make crossed`, `make wires`, `make wire-scan` and `make bathtub` (above),
+`make crossed`, `make crossed-lane` (the lane at ss and 0 °C and at ff, 100 °C
+and 0.665 V), `make wires`, `make wire-scan` and `make bathtub` (above),
 `make flow` (the flow bench on `FLOW_CORES` threads, 4 unless given),
 `make signoff` (the whole sign-off run).
 
 CI runs `.ci/run`, which installs what it uses, builds, runs `make test` beside
 `signoff run signoff/kahlevel.toml` whole, prints `signoff/pending`, and ends with
-its own wall and CPU time. On 8 cores the run of commit c491aed took 61 min 49 s
-and 229.0 CPU minutes. The wall time is set by the flow, which routes on one thread
-(32.4 minutes in the bench and 23.2 in the hold-repair fault, which starts after the
-benches). Most of the CPU goes to the four lane runs with their chains (about 87
-CPU minutes for tt, ss, ff, and ss with every wire load doubled for the stretch
-row), the two routes (50), and the chains that every other bench and planted fault
-runs for itself.
+its own wall and CPU time. On 8 cores the run of commit 10980a0 took 37 min 38 s
+and 252.7 CPU minutes. The benches took 22.7 minutes, the longest being the four
+lane runs (14 to 22 minutes each with their chains, 18 to 25 CPU minutes) and the
+flow bench (two threads, 21.0 CPU minutes), and the planted faults 14.0 minutes after
+them. Every bench and planted fault runs its own chain, and the CPU time of each run
+grows by a third to a half when all 8 cores are busy.
 
 ## Documents
 
