@@ -298,10 +298,50 @@ The smaller margins elsewhere:
 - The serializer's worst hold margin is 47.1 ps with the passives at 1.15 against
   fast transistors.
 
+Lane at two crossings
+---------------------
+
+``make crossed-lane`` ran the lane bench (two runs, 127 PRBS7 symbols, schematic, the
+codes that its own chain trained on the model at the crossing) at commit 10980a0.
+Both crossings carried the pattern without error, and every row of the lane that
+applies at every corner was met. The crossed table also lists modulator_vpi as
+missed (2.11 and 2.09 against 1.94 to 2.06). That row sets the model's Vpi from the
+outer swing at tt_25c alone and has no meaning at another corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 0 °C
+     - ff, 100 °C, 0.665 V
+   * - bit errors
+     - 0 of 254
+     - 0 of 254
+   * - worst eye width
+     - 0.602 UI
+     - 0.630 UI
+   * - eye widths, lower, middle, upper
+     - 0.602, 0.697, 0.677 UI
+     - 0.630, 0.687, 0.664 UI
+   * - eye heights, lower, middle, upper
+     - 130, 116, 133 mV
+     - 133, 117, 135 mV
+   * - outer swing at the far pad
+     - 0.430 Vppd
+     - 0.434 Vppd
+   * - energy
+     - 0.256 pJ/bit
+     - 0.301 pJ/bit
+   * - largest difference from the model
+     - 7.7 %
+     - 3.8 %
+   * - CPU of the bench with its chain
+     - 1,093 s
+     - 1,087 s
+
 Not run
 -------
 
-- The lane bench, at any crossing. No eye width, swing or bit error is shown here.
 - The model bench at the two passive crossings and with the skewed clocks, and on the
   new clocking at all.
 - Wire loads other than wirescale = 1 (the wire-load study covers them at the locked

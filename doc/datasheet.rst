@@ -53,7 +53,11 @@ The first divider makes ck2g from c270 and the second makes ck1g from ck2g. The
 after the c270 edge, well inside the window between the c180 and c270 edges that
 first retime them. Both dividers free-run with no reset. Their start state shifts
 ck2g by 250 ps, which moves the logic and the 2:1 muxes together and only adds
-latency.
+latency. The lane ran from all four start states of the two dividers at tt_25c
+(``make lane-startup`` and ``make lane-mixed-start``, schematic). In the two states
+in which the dividers start apart, ck1g starts in the other phase against ck2g, and
+the lane at commit 10980a0 gave no bit error in 254 with a worst eye of 0.621 UI in
+both, as in the CI run's state.
 
 Calibration
 -----------
@@ -1047,7 +1051,9 @@ allow (ss at 0 °C, ff at 100 °C and 0.665 V, the passives at -15 % with ss and
 +15 % with ff, and skewed clocks at ss), outside CI, by ``make crossed`` (serializer,
 driver and calibration benches, schematic). Every row was met where it was
 measured, except at ss and 0 °C, where the calibration bench stops (below), and
-``doc/crossed_corners.rst`` has the tables.
+``doc/crossed_corners.rst`` has the tables. The lane at ss and 0 °C and at ff, 100 °C
+and 0.665 V (``make crossed-lane``, schematic) carried PRBS7 without error, with its
+worst eye at 0.602 and 0.630 UI.
 
 With every wire load doubled the lane carries PRBS7 without error at the three
 corners, with its worst eye at 0.554 UI (tt), 0.576 UI (ss) and 0.588 UI (ff), and
