@@ -88,7 +88,7 @@ tt_25c.
 That run ended in SIGNOFF OPEN, which is not signed off: all 43 items of the
 specification passed, and five of the six planted faults were caught. The sixth,
 trim_bit_order, no longer fails the trained RLM row since the middle set's trim
-legs were widened, and `signoff/pending` lists it as a miss beside seven open items
+legs were widened, and `signoff/pending` lists it as a miss beside the open items
 that have no row, the CI time among them. Beside it, `make test` passed its 709
 tests and the model core's 419 checks. The run took 37 min 38 s of wall time and
 252.7 CPU minutes on 8 cores, over both the 30 minutes that CI aims at and the 150
