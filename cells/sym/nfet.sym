@@ -1,7 +1,10 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist @model nfin=@nfin l=@l"
+format="@name @pinlist @model nfin=@nfin l=@l
+Cg@name @@g @@b \{@nfin * 0.017f*cscale*wirescale\}
+Cd@name @@d @@b \{@nfin * 0.005f*cscale*wirescale\}
+Cm@name @@d @@g \{@nfin * 0.012f*cscale*wirescale\}"
 template="name=N1 model=nmos_lvt nfin=2 l=20n"}
 V {}
 S {}
