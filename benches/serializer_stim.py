@@ -215,6 +215,26 @@ def grid_spread(times, period):
     return float(np.max(residual) - np.min(residual))
 
 
+def edge_offset(rises, falls, period):
+    """Mean rising minus mean falling crossing, both taken about the grid of the given period
+    that best fits all crossings."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if len(rises) == 0 or len(falls) == 0:
+        raise ValueError("an edge offset needs rising and falling crossings")
+    times = np.concatenate([rises, falls])
+    if not np.all(np.isfinite(times)):
+        raise ValueError("crossing times that are not finite")
+    angle = 2 * np.pi * times / period
+    centre = np.angle(np.mean(np.exp(1j * angle))) * period / (2 * np.pi)
+    residual = times - centre
+    residual -= np.round(residual / period) * period
+    # Beyond a quarter period a crossing could belong to either neighbour of its grid point.
+    if np.max(np.abs(residual)) > period / 4:
+        raise ValueError("crossings too far from one grid for an edge offset")
+    return float(np.mean(residual[:len(rises)]) - np.mean(residual[len(rises):]))
+
+
 def load(path):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[0] < 100:
@@ -297,6 +317,17 @@ def check(args):
                                      for stream in STREAMS])
     dj = grid_spread(main_crossings[(main_crossings > t_start) & (main_crossings < t_stop)], UI)
 
+    # rise against fall, each mux4 output on its own grid
+    offsets = []
+    for path in ("main", "post"):
+        for stream in STREAMS:
+            edges = []
+            for direction in (+1, -1):
+                times = crossings(t, wave[f"{path}_{stream}"], half, direction)
+                edges.append(times[(times > t_start) & (times < t_stop)])
+            offsets.append(edge_offset(*edges, UI))
+    edge_offset_ps = np.mean(offsets) * 1e12
+
     # glitches on decode lines that stay low across a boundary
     glitch = 0.0
     for path, shift in (("main", 0), ("post", 1)):
@@ -359,6 +390,7 @@ def check(args):
     print(f"latency_ui = {latency}")
     print(f"decode_skew_ps = {max(skew) * 1e12:.2f}")
     print(f"dj_pp_ps = {dj * 1e12:.2f}")
+    print(f"mux4_edge_offset_ps = {edge_offset_ps:.2f}")
     print(f"glitch_max_v = {glitch:.3f}")
     for stage, (setup, hold) in stage_figures.items():
         print(f"{stage}_setup_ps = {setup * 1e12:.1f}")

@@ -56,7 +56,7 @@ CHECKED = [n for n in range(1, SENT)
 # The latency is counted to the centre of the received symbol, so DELAY reads as 11 UI.
 CLEAN = {
     "main_errors": 0, "post_errors": 0, "symbols_checked": 63, "latency_ui": 11,
-    "decode_skew_ps": 0.0, "dj_pp_ps": 0.0, "glitch_max_v": 0.0,
+    "decode_skew_ps": 0.0, "dj_pp_ps": 0.0, "mux4_edge_offset_ps": 0.0, "glitch_max_v": 0.0,
     "setup_margin_min_ps": 57.5, "hold_margin_min_ps": 67.5,
     "mux4_edge_ps": 6.0, "decode_edge_ps": 6.0, "phase_error_ps": 0.0,
     "duty_min_pct": 50.0, "duty_max_pct": 50.0, "power_mw": 0.28,
@@ -415,6 +415,34 @@ def test_grid_spread_needs_crossings():
         stim.grid_spread(np.array([5 * PS]), UI)
 
 
+# EDGE OFFSET
+
+@pytest.mark.parametrize("centre", [3 * PS, 31 * PS, 61 * PS])
+def test_edge_offset_of_known_rise_and_fall(centre):
+    rises = centre + np.array([4, 9, 17, 30]) * UI + 3 * PS + np.array([0.5, -0.5, 0, 0]) * PS
+    falls = centre + np.array([6, 11, 12]) * UI - 2 * PS
+
+    assert stim.edge_offset(rises, falls, UI) == pytest.approx(5 * PS, abs=1e-16)
+
+
+def test_edge_offset_changes_sign_with_the_edges():
+    rises = np.array([4, 9, 17]) * UI + 3 * PS
+    falls = np.array([6, 11, 12]) * UI - 2 * PS
+
+    assert stim.edge_offset(falls, rises, UI) == pytest.approx(-5 * PS, abs=1e-16)
+
+
+@pytest.mark.parametrize("rises, falls", [
+    ([], [2 * UI, 5 * UI]),
+    ([2 * UI, 5 * UI], []),
+    ([2 * UI, np.nan], [3 * UI]),
+    ([2 * UI, 5 * UI + 30 * PS], [3 * UI]),       # beyond a quarter UI of the grid
+])
+def test_edge_offset_rejects_missing_or_garbled_crossings(rises, falls):
+    with pytest.raises(ValueError):
+        stim.edge_offset(rises, falls, UI)
+
+
 # LOAD
 
 def test_load_reads_a_wrdata_table(tmp_path):
@@ -720,6 +748,38 @@ def test_edge_time_is_the_slowest_wave(check, slow, other, figure):
     assert results[unchanged] == pytest.approx(6.0, abs=1e-9)
 
 
+def rising_shifted(wave, offset):
+    """The wave with every rising ramp moved by offset."""
+    times, values = wave
+    times = times.copy()
+    for k in range(1, len(times) - 2, 2):
+        if values[k + 1] > values[k]:
+            times[k:k + 2] += offset
+    return times, values
+
+
+@pytest.mark.parametrize("offset", [4 * PS, -4 * PS])
+def test_edge_offset_of_every_mux4_output(check, offset):
+    waves = bench_waves()
+    for path in ("main", "post"):
+        for stream in stim.STREAMS:
+            name = f"{path}_{stream}"
+            waves[name] = rising_shifted(waves[name], offset)
+    code, results = check(waves)
+
+    assert code == 0
+    assert results["mux4_edge_offset_ps"] == pytest.approx(offset / PS, abs=1e-9)
+
+
+def test_edge_offset_takes_each_mux4_output_on_its_own_grid(check):
+    waves = bench_waves()
+    waves["post_msb"] = shifted(waves["post_msb"], 20 * PS)
+    waves["main_lsb"] = rising_shifted(waves["main_lsb"], 8 * PS)
+    _, results = check(waves)
+
+    assert results["mux4_edge_offset_ps"] == pytest.approx(2.0, abs=1e-9)
+
+
 @pytest.mark.parametrize("shift90, shift270", [(2 * PS, -5 * PS), (-5 * PS, 2 * PS)])
 def test_phase_error_is_the_worst_phase(check, shift90, shift270):
     waves = bench_waves()
@@ -841,6 +901,16 @@ def test_check_fails_when_msb_and_lsb_never_switch_together(tmp_path, monkeypatc
     path = write_waves(tmp_path / "waves.txt", waves)
 
     with pytest.raises(ValueError, match="never switch together"):
+        run_check(monkeypatch, path)
+
+
+@pytest.mark.parametrize("level", [0.0, VDD])
+def test_check_fails_when_a_post_mux4_output_is_flat(tmp_path, monkeypatch, level):
+    waves = bench_waves()
+    waves["post_msb"] = ramps(level, [])
+    path = write_waves(tmp_path / "waves.txt", waves)
+
+    with pytest.raises(ValueError, match="rising and falling"):
         run_check(monkeypatch, path)
 
 

@@ -4,7 +4,7 @@ With 3 ps of quadrature skew and a 48 % duty cycle on the bench clocks at ss_100
 
 ## Cause
 
-Window k of the mux4 is a NAND of two adjacent phases, so it opens on the rising edge of one phase and closes on the falling edge of the phase before. With a 50 % duty cycle the close of one window and the open of the next fall together. Below 50 % a gap opens between them, in which no window is selected and the output is pulled low, so a falling output moves early and a rising one late. Above 50 % the windows overlap and the shift is the other way. When the two streams switch in opposite directions at the same boundary, the shift shows up as MSB to LSB skew. A quadrature skew alone moves both edges of a boundary alike and does not split rise from fall.
+Window k of the mux4 was a NAND of two adjacent phases, so it opened on the rising edge of one phase and closed on the falling edge of the phase before. With a 50 % duty cycle the close of one window and the open of the next fall together. Below 50 % a gap opens between them, in which no window is selected and the output is pulled low, so a falling output moves early and a rising one late. Above 50 % the windows overlap and the shift is the other way. When the two streams switch in opposite directions at the same boundary, the shift shows up as MSB to LSB skew. A quadrature skew alone moves both edges of a boundary alike and does not split rise from fall. The windows are now built from rising edges alone (Serializer: mux4 windows from rising edges alone), and the figures below are those of the earlier windows.
 
 We ran the two distortions apart (serializer bench at ss_100c on commit 9c3ff5b, schematic, one run each, 80 to 106 CPU seconds each):
 
