@@ -688,8 +688,10 @@ Every transistor figure comes from ngspice on the schematics (the slice has no
 layout), with the ASAP7 BSIM-CMG models at the corner that the run names. Every net inside
 a leaf cell carries a 0.15 fF wire capacitor, and the longer nets of the slice,
 the clocking and the driver sides carry an estimate from their planned length. The
-kit's model card has no junction section, so the wire loads stand for the
-junctions too. The lane bench feeds the four clock phases through 100 ohm with
+kit's model card has no junction section, so every FinFET also carries a gate load
+of 0.017 fF a fin, a drain load of 0.005 fF a fin and a drain-to-gate load of
+0.012 fF a fin, taken from the kit's extracted standard cells, with the wire loads
+scaled by the corner's cscale and by wirescale. The lane bench feeds the four clock phases through 100 ohm with
 20 ps edges and the PRBS7 words of the logic through kit flip-flops clocked by
 ck2g behind three kit buffers. Its far end is the project's channel model and the
 modulator's pads and 100 ohm termination. The 127 symbols are split into two
