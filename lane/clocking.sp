@@ -10,7 +10,7 @@ xbuf270 VDD VSS ck270 c270 clkbuf
 xdummy VDD VSS VSS c0 c180 dummy_q dff
 
 * 2 GHZ AND 1 GHZ DIVIDERS
-* ck2g is divided from c270, not c0. The lanes then change 42 to 129 ps after c270 (ff to ss
+* ck2g is divided from c270, not c0. The lanes then change 40 to 140 ps after c270 (ff to ss
 * with doubled wires), between the c180 edge 187.5 ps later and the c270 edge 250 ps later that
 * first retime them. From c0 the slow end crossed the c180 edge.
 xdiv1 VDD VSS c270 c90 ck2g ck2gb div2

@@ -7,7 +7,7 @@ xmux2 VDD VSS w2 w6 ck2g ck2gb lane2 mux2
 xmux3 VDD VSS w3 w7 ck2g ck2gb lane3 mux2
 
 * LANE RETIMING
-* The lanes change 42 (ff) to 129 ps (ss, doubled wires) after the c270 edge that clocks the
+* The lanes change 40 (ff) to 140 ps (ss, doubled wires) after the c270 edge that clocks the
 * divider, so lanes 0 and 1 are first retimed on c180, 187.5 ps after that edge, and lanes 2 and 3
 * on the next c270. Lane 0 takes c180 because the main mux4 retimes it on c270, and lane 1 joins
 * it so that every phase carries three flops.

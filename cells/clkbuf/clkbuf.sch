@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {sym/pfet.sym} 0 0 0 0 {name=Ni1p model=pmos_lvt nfin=4 l=20n}
-T {4/4 fins: FO3 into the output stage, light load on the source} -20 40 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 260 0 0 0 {name=Ni1n model=nmos_lvt nfin=4 l=20n}
-T {4 fins as the pmos: the threshold near VDD/2 keeps 50% duty} 240 40 0 0 0.15 0.15 {}
-C {sym/pfet.sym} 520 0 0 0 {name=Ni2p model=pmos_lvt nfin=12 l=20n}
-T {10/12 fins: about 80 fins of clock gates and wire at 10 ps} 500 40 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 780 0 0 0 {name=Ni2n model=nmos_lvt nfin=10 l=20n}
-T {10/12 fins: about 80 fins of clock gates and wire at 10 ps} 760 40 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 0 0 0 0 {name=Ni1p model=pmos_lvt nfin=14 l=20n}
+T {14/14 fins: FO3.4 into the output stage} -20 40 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 260 0 0 0 {name=Ni1n model=nmos_lvt nfin=14 l=20n}
+T {14 fins as the pmos: threshold near VDD/2, 50.4 to 51.7% duty from a 50% source} 240 40 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 520 0 0 0 {name=Ni2p model=pmos_lvt nfin=50 l=20n}
+T {50/44 fins: 56 to 69 gate fins and 10 fF of wire, 21 ps 20-80 at ss with the wires doubled} 500 40 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 780 0 0 0 {name=Ni2n model=nmos_lvt nfin=44 l=20n}
+T {50/44 fins: 56 to 69 gate fins and 10 fF of wire, 21 ps 20-80 at ss with the wires doubled} 760 40 0 0 0.15 0.15 {}
 C {iopin.sym} 0 400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 120 400 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 240 400 0 0 {name=p3 lab=a}

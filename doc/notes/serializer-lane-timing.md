@@ -9,6 +9,6 @@ In the first run that delay was about 58 ps: c0 to ck2g through the divider and 
 ## Fix
 
 - The divider now drives ck2g and ck2gb itself (10/12-fin output inverters), and the clock buffer on ck2g was removed. This brought the lanes to about 48 ps after c0 and gave 12 ps of setup.
-- Each mux4 retimes on its own buffered copy of the four phases. The window selection still uses the phases directly. This moves the retiming edges later, toward the middle of the lane's stable time, and because the added delay is made of gates it tracks the lane delay over the corners.
+- Each mux4 retimes on its own buffered copy of the four phases. The window selection took the phases directly at the time; it now takes them through the splitters described in serializer-duty-independent-windows.md. This moves the retiming edges later, toward the middle of the lane's stable time, and because the added delay is made of gates it tracks the lane delay over the corners.
 - With two inverters a phase (about 12 ps) tt and ff were clean, but at ss_100c the lanes moved to 60 to 70 ps after c0, the setup margin on lane 0 fell to 8 ps and 8 of 53 main symbols were wrong, while hold still had 44 ps. We went to four inverters a phase (about 20 ps at tt), which moves the retiming edges by the same fraction as the lanes at every corner.
 - We did not add delay to reach the next 62.5 ps slot (lanes at about 94 ps). That would be about 90 ps of gates against a fixed 62.5 ps window, and the slow corner alone stretches it by a third.
