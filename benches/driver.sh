@@ -129,10 +129,9 @@ run sets.sp sets.log driver_sets_done
 python3 "$helper" measure_sets || exit 1
 cpu_mark sets
 
-# PRE-DRIVER EDGE AT THE UNIT GATES
+# GATE NET TIMING
 python3 "$helper" deck_edge "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root" codes.txt "$SIGNOFF_VDD" > edge.sp || exit 1
 run edge.sp edge.log driver_edge_done
-awk '/^edge / { for (i = 3; i <= 4; i++) { if ($i !~ /^[0-9.eE+-]+$/) bad = 1; else if ($i > worst) worst = $i } }
-     END { if (bad || worst == 0) exit 1; printf "predrv_edge_ps = %.3g\n", worst * 1e12 }' edge.log || {
+python3 "$helper" measure_edge "$SIGNOFF_VDD" edge.raw || {
     echo "edge measurement failed, see $SIGNOFF_DIR/edge.log" >&2; exit 1; }
 cpu_mark edge

@@ -233,29 +233,203 @@ def deck_sets(args):
     print("\n".join(out + ctl))
 
 
+# EDGE DECK
+# The current symbol passes every ordered pair of levels once, and the previous symbol
+# follows one UI late.
+EDGE_SEQUENCE = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0, 0]
+EDGE_UI = 62.5e-12
+EDGE_LEAD = 100e-12
+EDGE_SOURCE_EDGE = 15e-12
+OUTER_LEVELS = (0, 3)
+
+# gate net: (kind, level input that drives it, inverted)
+GATE_NETS = {"pu_b": ("d", "11", True), "pd": ("d", "00", False),
+             "hi": ("d", "10", False), "hi_b": ("d", "10", True),
+             "lo": ("d", "01", False), "lo_b": ("d", "01", True),
+             "ppu_b": ("p", "00", True), "ppd": ("p", "11", False),
+             "phi": ("p", "01", False), "phi_b": ("p", "01", True),
+             "plo": ("p", "10", False), "plo_b": ("p", "10", True)}
+OUTER_NETS = ("pu_b", "pd")
+MIDDLE_NETS = ("hi", "hi_b", "lo", "lo_b")
+# a unit's pull-up gate net and the pull-down net that switches with it
+SKEW_PAIRS = [("pu_b", "pd"), ("hi_b", "hi"), ("lo_b", "lo"),
+              ("ppu_b", "ppd"), ("phi_b", "phi"), ("plo_b", "plo")]
+
+
+def edge_symbols(kind):
+    """The level index of each UI on the current (d) or previous (p) symbol inputs."""
+    if kind == "d":
+        return list(EDGE_SEQUENCE)
+    return EDGE_SEQUENCE[:1] + EDGE_SEQUENCE[:-1]
+
+
+def edge_source(kind, level, vdd):
+    """A PWL source of one level input: high in the UIs of its level, edges at the UI boundaries."""
+    symbols = edge_symbols(kind)
+    index = LEVEL_INPUTS.index(level)
+    value = vdd if symbols[0] == index else 0.0
+    points = ["0 %g" % value]
+    for k in range(1, len(symbols)):
+        new = vdd if symbols[k] == index else 0.0
+        if new != value:
+            start = EDGE_LEAD + k * EDGE_UI
+            points += ["%.2fp %g" % (start * 1e12, value), "%.2fp %g" % ((start + EDGE_SOURCE_EDGE) * 1e12, new)]
+            value = new
+    return "pwl(%s)" % " ".join(points)
+
+
+def edge_stop():
+    """One UI past the last input edge's own UI."""
+    return EDGE_LEAD + (len(EDGE_SEQUENCE) + 1) * EDGE_UI
+
+
+def edge_events():
+    """(UI number, kind, level input, rising) of every input edge."""
+    events = []
+    for kind in ["d", "p"]:
+        symbols = edge_symbols(kind)
+        for k in range(1, len(symbols)):
+            if symbols[k] != symbols[k - 1]:
+                events.append((k, kind, LEVEL_INPUTS[symbols[k - 1]], False))
+                events.append((k, kind, LEVEL_INPUTS[symbols[k]], True))
+    return events
+
+
 def deck_edge(args):
     out, codes, vdd = deck_start("driver edge bench", args)
     out += dut(codes, vdd)
 
-    # 11/00 toggle, 15 ps source edges behind 100 ohm; the previous symbol is the other level
-    high = "pulse(0 %g 50p 15p 15p 47.5p 125p)" % vdd
-    low = "pulse(%g 0 50p 15p 15p 47.5p 125p)" % vdd
-    wave = {"d11": high, "d00": low, "p00": high, "p11": low}
+    # SYMBOL INPUTS
+    # 15 ps source edges behind 100 ohm at every UI boundary
     for kind in ["d", "p"]:
         for level in LEVEL_INPUTS:
             name = kind + level
-            out.append("v%s %s_s 0 %s" % (name, name, wave.get(name, "dc 0")))
+            out.append("v%s %s_s 0 %s" % (name, name, edge_source(kind, level, vdd)))
             out.append("r%s %s_s %s 100" % (name, name, name))
     out += driver_and_load(vdd)
     out.append(SOLVER)
-    lo, hi = 0.2 * vdd, 0.8 * vdd
-    ctl = [".tran 1p 310p", ".control", "set num_threads=1", "run"]
-    for net in ["pu_b", "pd"]:
-        ctl.append("meas tran %s_r trig v(xdrv.%s) val=%g rise=2 targ v(xdrv.%s) val=%g rise=2" % (net, net, lo, net, hi))
-        ctl.append("meas tran %s_f trig v(xdrv.%s) val=%g fall=2 targ v(xdrv.%s) val=%g fall=2" % (net, net, hi, net, lo))
-        ctl.append('echo "edge %s $&%s_r $&%s_f"' % (net, net, net))
-    ctl += ["echo driver_edge_done", ".endc", ".end"]
+
+    vectors = ["v(%s%s)" % (kind, level) for kind in ["d", "p"] for level in LEVEL_INPUTS]
+    vectors += ["v(xdrv.%s)" % net for net in GATE_NETS]
+    ctl = [".tran 1p %.2fp" % (edge_stop() * 1e12), ".control", "set filetype=ascii", "set num_threads=1", "run",
+           "write edge.raw %s" % " ".join(vectors), "echo driver_edge_done", ".endc", ".end"]
     print("\n".join(out + ctl))
+
+
+def crossings(time, wave, level, rising, start, stop):
+    """Every time in [start, stop) at which wave crosses level in the given sense."""
+    first = max(int(numpy.searchsorted(time, start)) - 1, 0)
+    last = int(numpy.searchsorted(time, stop)) + 1
+    t, v = time[first:last], wave[first:last] - level
+    before, after = v[:-1], v[1:]
+    found = (before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0)
+    index = numpy.nonzero(found)[0]
+    at = t[index] + (t[index + 1] - t[index]) * before[index] / (before[index] - after[index])
+    return at[(at >= start) & (at < stop)]
+
+
+def crossing(time, wave, level, rising, start, stop):
+    """The first crossing of level in the given sense within [start, stop), or None."""
+    found = crossings(time, wave, level, rising, start, stop)
+    return float(found[0]) if len(found) else None
+
+
+def last_crossing(time, wave, level, rising, start, stop):
+    """The last crossing of level in the given sense within [start, stop), or None."""
+    found = crossings(time, wave, level, rising, start, stop)
+    return float(found[-1]) if len(found) else None
+
+
+def gate_timing(raw, vdd):
+    """Delay, 50 % time and 20-80 % edge of every gate net at every edge of its input:
+    {(net, UI number): (rising, delay, time, edge)}."""
+    if "time" not in raw:
+        raise SystemExit("edge raw file has no time vector")
+    time = numpy.array(raw["time"])
+    if len(time) < 2 or numpy.any(numpy.diff(time) < 0):
+        raise SystemExit("edge raw file: time does not increase")
+    if time[-1] < edge_stop() - 1e-12:
+        raise SystemExit("edge run ends at %g s, before %g s" % (time[-1], edge_stop()))
+    low, middle, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
+    timing = {}
+    for k, kind, level, rising in edge_events():
+        start = EDGE_LEAD + k * EDGE_UI
+        stop = start + EDGE_UI
+        line = kind + level
+        t_line = crossing(time, trace(raw, line), middle, rising, start, stop)
+        if t_line is None:
+            raise SystemExit("input %s does not cross %g V in UI %d" % (line, middle, k))
+        # The pre-driver's delay passes a UI at ss, so a gate net is followed for 1.5 UI after
+        # its input. Its next edge in the same sense comes two UI later at the earliest.
+        window = t_line + 1.5 * EDGE_UI
+        for net, (net_kind, net_level, inverted) in GATE_NETS.items():
+            if (net_kind, net_level) != (kind, level):
+                continue
+            wave = trace(raw, "xdrv." + net)
+            sense = rising != inverted
+            t_net = crossing(time, wave, middle, sense, t_line, window)
+            if t_net is None:
+                raise SystemExit("%s does not follow %s in UI %d" % (net, line, k))
+            first, last = (low, high) if sense else (high, low)
+            t_first = last_crossing(time, wave, first, sense, t_line, t_net)
+            t_last = crossing(time, wave, last, sense, t_net, window)
+            if t_first is None or t_last is None:
+                raise SystemExit("%s does not swing from %g to %g V in UI %d" % (net, first, last, k))
+            timing[(net, k)] = (sense, t_net - t_line, t_net, t_last - t_first)
+    return timing
+
+
+def edge_results(raw, vdd):
+    timing = gate_timing(raw, vdd)
+    figures = []
+    for net in GATE_NETS:
+        for sense, tag in [(True, "r"), (False, "f")]:
+            found = [value for (name, _), value in timing.items() if name == net and value[0] == sense]
+            if not found:
+                raise SystemExit("%s has no %s edge" % (net, "rising" if sense else "falling"))
+            figures += [("gate_delay_ps_%s_%s" % (net, tag), max(value[1] for value in found) * 1e12),
+                        ("gate_edge_ps_%s_%s" % (net, tag), max(value[3] for value in found) * 1e12)]
+
+    # LEVEL-DEPENDENT DELAY
+    symbols = edge_symbols("d")
+    level_delay = None
+    for k in range(1, len(symbols)):
+        if (symbols[k - 1] in OUTER_LEVELS) == (symbols[k] in OUTER_LEVELS):
+            continue
+        outer = [timing[(net, k)][1] for net in OUTER_NETS if (net, k) in timing]
+        middle = [timing[(net, k)][1] for net in MIDDLE_NETS if (net, k) in timing]
+        if not outer or not middle:
+            raise SystemExit("UI %d moves between an outer and a middle level without both sets" % k)
+        worst = max(abs(a - b) for a in outer for b in middle)
+        level_delay = worst if level_delay is None else max(level_delay, worst)
+    if level_delay is None:
+        raise SystemExit("no transition between an outer and a middle level")
+
+    # P/N SKEW
+    skew = None
+    for up, down in SKEW_PAIRS:
+        together = [k for (net, k) in timing if net == up and (down, k) in timing]
+        if not together:
+            raise SystemExit("%s and %s never switch together" % (up, down))
+        worst = max(abs(timing[(up, k)][2] - timing[(down, k)][2]) for k in together)
+        skew = worst if skew is None else max(skew, worst)
+
+    edge = max(value[3] for value in timing.values())
+    figures += [("level_delay_ps", level_delay * 1e12), ("gate_skew_ps", skew * 1e12), ("predrv_edge_ps", edge * 1e12)]
+    return figures
+
+
+def trace(raw, name):
+    for key in (name, "v(%s)" % name):
+        if key in raw:
+            return numpy.array(raw[key])
+    raise SystemExit("edge raw file has no vector %s" % name)
+
+
+def measure_edge(args):
+    vdd, path = float(args[0]), args[1]
+    raw, _ = read_raw(path)
+    report(edge_results(raw, vdd))
 
 
 def read_raw(path):
@@ -605,6 +779,6 @@ def report(figures):
 
 
 if __name__ == "__main__":
-    {"deck_dc": deck_dc, "deck_sets": deck_sets, "deck_edge": deck_edge, "measure": measure,
+    {"deck_dc": deck_dc, "deck_sets": deck_sets, "deck_edge": deck_edge, "measure_edge": measure_edge, "measure": measure,
      "deck_seeds": deck_seeds, "worst_seed": find_worst, "measure_seeds": measure_seeds,
      "measure_sets": measure_sets}[sys.argv[1]](sys.argv[2:])

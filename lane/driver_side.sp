@@ -6,18 +6,18 @@
 + th0 th1 th2 th3 th4 tl0 tl1 tl2 tl3 tl4 f0 f1 f2 pad
 
 * PRE-DRIVERS, CURRENT SYMBOL
-xpd00 VDD VSS d00 pd pd_nc predrv
-xpd11 VDD VSS d11 pu_nc pu_b predrv
-xpd10 VDD VSS d10 hi hi_b predrv
-xpd01 VDD VSS d01 lo lo_b predrv
+xpd00 VDD VSS d00 pd predrv_pd
+xpd11 VDD VSS d11 pu_b predrv_pu
+xpd10 VDD VSS d10 hi hi_b predrv_hi
+xpd01 VDD VSS d01 lo lo_b predrv_lo
 
 * PRE-DRIVERS, PREVIOUS SYMBOL
 * The post-cursor is the previous symbol inverted, so p11 pulls down, p00 pulls up,
 * p01 drives the upper middle and p10 the lower middle.
-xpp11 VDD VSS p11 ppd ppd_nc predrv
-xpp00 VDD VSS p00 ppu_nc ppu_b predrv
-xpp01 VDD VSS p01 phi phi_b predrv
-xpp10 VDD VSS p10 plo plo_b predrv
+xpp11 VDD VSS p11 ppd predrv_ppd
+xpp00 VDD VSS p00 ppu_b predrv_ppu
+xpp01 VDD VSS p01 phi phi_b predrv_phi
+xpp10 VDD VSS p10 plo plo_b predrv_plo
 
 * GATE WIRING
 * Each gate net runs along about 50 units, estimated at 4 fF.

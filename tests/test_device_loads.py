@@ -35,7 +35,7 @@ def missing_loads(text):
 
 
 def test_cells_are_built():
-    assert len(NETLISTS) >= 14
+    assert len(NETLISTS) >= 21
 
 
 @pytest.mark.parametrize("netlist", NETLISTS, ids=[path.stem for path in NETLISTS])
@@ -44,9 +44,9 @@ def test_every_device_carries_its_loads(netlist):
 
 
 def test_known_pre_driver_stage():
-    text = (ROOT / "build" / "cells" / "predrv.spice").read_text()
-    assert "CgNya4p ya3 VDD {340 * 0.017f*cscale*wirescale}" in text
-    assert "CmNya4p y ya3 {340 * 0.012f*cscale*wirescale}" in text
+    text = (ROOT / "build" / "cells" / "predrv_pu.spice").read_text()
+    assert "CgNyb4p yb3 VDD {1001 * 0.017f*cscale*wirescale}" in text
+    assert "CmNyb4p yb yb3 {1001 * 0.012f*cscale*wirescale}" in text
 
 
 DEVICE = "Nx1 out in VSS VSS nmos_lvt nfin=4 l=20n\n"
