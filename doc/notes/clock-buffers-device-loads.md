@@ -69,6 +69,6 @@ Serializer bench, schematic, one run each, with the cells above (F_v6). The phas
 
 At ss_100c with wires doubled the serializer's supply power rose from 1.056 to 1.399 mW. The phases' duty cycle from the bench's 50 % source is 50.4 % (ff_0c) to 51.7 % (ss_100c, wires doubled). The lane bench, whose word changes are placed by an estimate of the delay from ck0 to the kit flip-flops' clock, was not rerun with these cells.
 
-## Still failing: ss_100c with wires doubled
+## ss_100c with wires doubled
 
-F_v6_ss_ws2 still gives 3 main and 2 post-cursor errors, with every retiming stage at 46.5 ps or more. Sampled at the centres of its own crossings, each of the four mux4 outputs carries the right bits at one common latency. Their crossings spread over 13 to 17 ps (dj_pp_ps 15.64, decode skew 15.34 ps, rise against fall 6.88 ps), so the decode lines glitch at the symbol boundaries and the UI grid that the bench fits to the decode transitions falls near the transitions. The phases do not set this spread. A rerun of the F_v4_ss_ws2 deck with 150/130-fin buffer outputs, which gave the phases 15 ps edges in place of 21 ps, kept a dj_pp_ps of 15.50. The F_v4_ss_ws2 deck, rerun with the mux4's nodes probed, shows the window NAND3 output switching 74 ps before a rising output and 55 ps before a falling one, so the spread comes from the mux4's output gates, which these cells do not touch.
+With these cells, F_v6_ss_ws2 still gave 3 main and 2 post-cursor errors, with every retiming stage at 46.5 ps or more. Sampled at the centres of its own crossings, each of the four mux4 outputs carries the right bits at one common latency. Their crossings spread over 13 to 17 ps (dj_pp_ps 15.64, decode skew 15.34 ps, rise against fall 6.88 ps), so the decode lines glitch at the symbol boundaries and the UI grid that the bench fits to the decode transitions falls near the transitions. The phases do not set this spread. A rerun of the F_v4_ss_ws2 deck with 150/130-fin buffer outputs, which gave the phases 15 ps edges in place of 21 ps, kept a dj_pp_ps of 15.50. The F_v4_ss_ws2 deck, rerun with the mux4's nodes probed, shows the window NAND3 output switching 74 ps before a rising output and 55 ps before a falling one, so the spread came from the mux4's output gates, which these cells do not touch. The mux4 was resized for the device loads afterwards (mux4-device-loads.md), and the serializer then held every row at ss_100c with wires doubled.

@@ -12,7 +12,7 @@ Window k was the NAND3 of ck_k, ck_(k−1) and the retimed input rt_k, so it clo
 - Window k is the NAND3 of ck_k_t (next to the output), ck_(k+1)_c and rt_k. The window opens when ck_k_t rises and closes when ck_(k+1)_c falls, and both edges come from a rising phase edge through equal splitters.
 - The split's nmos (3 fins) and the true pmos (4 fins) set where the open and the close land against each other. They were chosen so that the mux4 output's rise and fall crossings agree within 0.6 ps at the three corners, on the side where neighbouring windows overlap slightly. A gap would dip the output between two 1s.
 - The four splitters are equal, so every phase carries the same load: the splitter's inverter (2 and 3 fins) and the retiming buffer's first inverter (1 and 1 fin), 7 fins where it was 12.
-- The retiming latches, the NAND3 sizes, the NAND2 and NOR2 tree and the output inverter are unchanged. The added stages move the mux4 outputs 5.1 to 6.1 ps later at ff_0c, 7.5 to 8.6 ps at tt_25c and 11.1 to 13.7 ps at ss_100c. The retiming margins are measured on the local retiming clocks and moved by 0.6 ps or less.
+- The retiming latches, the NAND3 sizes, the NAND2 and NOR2 tree and the output inverter were left as they were in this change (they were resized later for the device loads, mux4-device-loads.md). The added stages move the mux4 outputs 5.1 to 6.1 ps later at ff_0c, 7.5 to 8.6 ps at tt_25c and 11.1 to 13.7 ps at ss_100c. The retiming margins are measured on the local retiming clocks and moved by 0.6 ps or less.
 
 The serializer bench now prints mux4_edge_offset_ps, the mean rising minus the mean falling crossing of each mux4 output against its own best-fitting UI grid, averaged over the main and post outputs of both streams. A positive value means that rising outputs come late.
 
