@@ -465,6 +465,8 @@ def window_figures(states, vdd):
         "high_v": 2 * vector(high, "xrep.r45", "sel3") - vector(high, "xrep.wbt", "sel3"),
         "low_input_v": vector(low, "out", "sel2") - vector(low, "ref", "sel2"),
         "high_input_v": vector(high, "out", "sel3") - vector(high, "ref", "sel3"),
+        "low_cm_v": (vector(low, "out", "sel2") + vector(low, "ref", "sel2")) / 2,
+        "high_cm_v": (vector(high, "out", "sel3") + vector(high, "ref", "sel3")) / 2,
     }
 
 
@@ -624,6 +626,11 @@ TRIM_STEP_GUESS_V = 0.0017   # 1.5 to 2.1 mV over the corners, so code 24 falls 
 CMP_TSTEP = "2p"             # ngspice loses the step after the clock edge with a longer one
 FAST_CM_V = 0.25             # above it the latch splits to the rails well before q is read
 CMP_PAUSES_NS = (0.1, 0.15)  # after the clock edge, where a trial ends if its latch has decided
+# The calibration FSM raises cmp_ck on one ck1g edge and samples q into its synchronizer
+# on the next, the edge that lowers cmp_ck again, so a decision has one cycle less the
+# clock-to-output and setup times of the logic's flops.
+STROBE_CYCLES = 1
+CK1G_NS = 1.0
 
 
 def comparator_head(env, title, cm, trim, swap, netlist=None):
@@ -644,8 +651,11 @@ def read_ns(cm):
     return 0.25 if cm >= FAST_CM_V else 1.2
 
 
-def offset_deck(env, cm, trim, swap=0, netlist=None, centre=0.0, span=CMP_SPAN_V):
+def offset_deck(env, cm, trim, swap=0, netlist=None, centre=0.0, span=CMP_SPAN_V, read=None):
+    """With read, every trial reads q that long after the clock edge, as the logic does."""
     vdd = env["vdd"]
+    early = read is None and cm >= FAST_CM_V
+    read = read_ns(cm) if read is None else read
     lines = comparator_head(env, "comparator offset", cm, trim, swap, netlist)
     start = CMP_EDGE_NS
     lines += ["vck ck_s 0 pwl(0 0 %gn 0 %gn %g)" % (start, start + 0.02, vdd), "rck ck_s ck 1k",
@@ -653,13 +663,13 @@ def offset_deck(env, cm, trim, swap=0, netlist=None, centre=0.0, span=CMP_SPAN_V
     # with swap = 1 a larger inp - inn gives a 0, so the search runs the other way
     rising = "hi" if swap == 0 else "lo"
     falling = "lo" if swap == 0 else "hi"
-    stop_ns = start + read_ns(cm) + 0.02
+    stop_ns = start + read + 0.02
     lines += [".control", "set num_threads=1", "let lo = %.9g" % (centre - span), "let hi = %.9g" % (centre + span),
               "let early = 0", "repeat %d" % search_steps(span), "let mid = (lo + hi) / 2", "alter vd dc = mid"]
-    if cm >= FAST_CM_V:
-        lines += early_decision(vdd, stop_ns, start + read_ns(cm), [start + pause for pause in CMP_PAUSES_NS])
+    if early:
+        lines += early_decision(vdd, stop_ns, start + read, [start + pause for pause in CMP_PAUSES_NS])
     else:
-        lines += ["tran %s %gn" % (CMP_TSTEP, stop_ns), "meas tran qv find v(q) at=%gn" % (start + read_ns(cm))]
+        lines += ["tran %s %gn" % (CMP_TSTEP, stop_ns), "meas tran qv find v(q) at=%gn" % (start + read)]
     lines += ["if qv > %g" % (vdd / 2), "let %s = mid" % rising, "else", "let %s = mid" % falling, "end",
               "destroy all", "end", "echo state search", "print lo hi early", "echo comparator_offset_done",
               ".endc", ".end"]
@@ -707,22 +717,22 @@ def search_steps(span):
     return int(steps)
 
 
-def run_offset(env, folder, name, cm, trim, swap=0, seed=None, expect=None, span=CMP_NARROW_V):
+def run_offset(env, folder, name, cm, trim, swap=0, seed=None, expect=None, span=CMP_NARROW_V, read=None):
     """Offset in volts referred to inp (cmp_out = 1 when inp + offset > inn), so minus
     the input difference where the decision flips. With expect, the search first spans
     span about that offset, and runs again over the whole span if it ends at a bound."""
     if expect is not None:
         try:
-            return search_offset(env, folder, name, cm, trim, swap, seed, -expect, span)
+            return search_offset(env, folder, name, cm, trim, swap, seed, -expect, span, read)
         except BenchError as error:
             if "outside the search span" not in str(error):
                 raise
         name += "_whole"
-    return search_offset(env, folder, name, cm, trim, swap, seed, 0.0, CMP_SPAN_V)
+    return search_offset(env, folder, name, cm, trim, swap, seed, 0.0, CMP_SPAN_V, read)
 
 
-def search_offset(env, folder, name, cm, trim, swap, seed, centre, span):
-    text = offset_deck(env, cm, trim, swap, centre=centre, span=span)
+def search_offset(env, folder, name, cm, trim, swap, seed, centre, span, read=None):
+    text = offset_deck(env, cm, trim, swap, centre=centre, span=span, read=read)
     if seed is not None:
         deck = pathlib.Path(folder) / (name + "_nominal.sp")
         deck.write_text(text)
@@ -746,48 +756,74 @@ def offset_from_search(state, centre=0.0, span=CMP_SPAN_V):
     return -(low + high) / 2
 
 
-def decision_deck(env, cm, source_ohm, stop_ns):
-    """Three decisions: inn wins, then inp, then inn again. The input changes while
-    the clock is low, and the run tracks from the last decision until stop_ns."""
+# Each decision deck clocks three pulses from 0.3 ns, as (period, high time) in ns. The
+# reference clock is shorter than the logic's strobe. The low common-mode clock is held
+# high for three strobes, so that a slow decision is measured instead of missed.
+REFERENCE_CLOCK = (2.0, 0.8)
+LOW_CM_CLOCK = (4.5, 3.0)
+FIRST_EDGE_NS = 0.3
+CLOCK_EDGE_NS = 0.02
+INPUT_LEAD_NS = 1.0          # the input changes this long before the next rising edge
+HOLD_TAIL_NS = 0.58          # q's level after the last decision
+
+
+def clock_times(clock):
+    """Measured rising edges, the end of the last pulse and the end of a run without recovery."""
+    period, high = clock
+    if not high > 0 or period - high < INPUT_LEAD_NS + 0.2:
+        raise BenchError("a decision clock of %g ns period and %g ns high leaves no input step" % clock)
+    edges = tuple(FIRST_EDGE_NS + k * period for k in (1, 2))
+    release = edges[1] + high + CLOCK_EDGE_NS
+    return edges, release, release + HOLD_TAIL_NS
+
+
+def decision_deck(env, cm, source_ohm, stop_ns, clock=REFERENCE_CLOCK, input_v=1e-3):
+    """Three decisions: inn wins, then inp, then inn again, each by input_v. The input
+    changes while the clock is low, and the run tracks from the last decision until stop_ns."""
     vdd = env["vdd"]
+    edges, _, _ = clock_times(clock)
+    high = clock[1]
+    steps = [edge - INPUT_LEAD_NS for edge in edges]
+    drive = "pwl(0 %s %gn %s %gn %s %gn %s %gn %s)" % (
+        -input_v, steps[0], -input_v, steps[0] + 0.05, input_v, steps[1], input_v, steps[1] + 0.05, -input_v)
     lines = comparator_head(env, "comparator decisions", cm, 16, 0)
-    lines = [line.replace("vd d 0 dc 0", "vd d 0 pwl(0 -1m 1.3n -1m 1.35n 1m 3.3n 1m 3.35n -1m)")
+    lines = [line.replace("vd d 0 dc 0", "vd d 0 " + drive)
              .replace("%g" % CMP_SOURCE_OHM, "%g" % source_ohm) for line in lines]
-    lines += ["vck ck_s 0 pulse(0 %g 0.3n 20p 20p 0.8n 2n)" % vdd, "rck ck_s ck 1k", "cck ck 0 2f",
+    # the clock stops after its third pulse
+    points = ["0 0"]
+    for start in (FIRST_EDGE_NS,) + edges:
+        points += ["%gn 0" % start, "%gn %g" % (start + CLOCK_EDGE_NS, vdd), "%gn %g" % (start + high, vdd),
+                   "%gn 0" % (start + high + CLOCK_EDGE_NS)]
+    lines += ["vck ck_s 0 pwl(%s)" % " ".join(points), "rck ck_s ck 1k", "cck ck 0 2f",
               ".control", "set num_threads=1", "tran %s %gn" % (CMP_TSTEP, stop_ns),
               "let held = v(xcmp.gp) - v(xcmp.gn)", "wrdata decision.txt v(ck) v(q) held",
               "echo comparator_decision_done", ".endc", ".end"]
-    # the clock stops after its third pulse
-    lines = [line.replace("pulse(0 %g 0.3n 20p 20p 0.8n 2n)" % vdd,
-                          "pwl(0 0 0.3n 0 0.32n %g 1.1n %g 1.12n 0 2.3n 0 2.32n %g 3.1n %g 3.12n 0 "
-                          "4.3n 0 4.32n %g 5.1n %g 5.12n 0)" % ((vdd,) * 6)) for line in lines]
     return "\n".join(lines) + "\n"
 
 
 DECISION_STOP_NS = 8.0
-HOLD_STOP_NS = 5.7           # enough for q's level after the last decision
-DECISION_EDGES_NS = (2.3, 4.3)
-RELEASE_NS = 5.12
+DECISION_EDGES_NS, RELEASE_NS, HOLD_STOP_NS = clock_times(REFERENCE_CLOCK)
 
 
-def decision_figures(t, ck, q, held, vdd, tolerance, recovery=True):
+def decision_figures(t, ck, q, held, vdd, tolerance, recovery=True, clock=REFERENCE_CLOCK):
     """Time from each measured clock edge to q crossing VDD/2 (rising then falling),
     q's extremes while the clock is low, and with recovery the held difference's
     recovery time after the last decision."""
     t, ck, q, held = [numpy.asarray(x, dtype=float) for x in (t, ck, q, held)]
+    edges, release, _ = clock_times(clock)
     out = {}
-    for edge, direction, key in zip(DECISION_EDGES_NS, (1, -1), ("rise_ns", "fall_ns")):
-        clock = crossing_after(t, ck, vdd / 2, edge - 0.05, 1)
+    for edge, direction, key in zip(edges, (1, -1), ("rise_ns", "fall_ns")):
+        clock_at = crossing_after(t, ck, vdd / 2, edge - 0.05, 1)
         flip = crossing_after(t, q, vdd / 2, edge - 0.05, direction)
-        if clock is None or flip is None:
+        if clock_at is None or flip is None or flip > edge + clock[1]:
             raise BenchError("no decision after the clock edge at %g ns" % edge)
-        out[key] = flip - clock
+        out[key] = flip - clock_at
     low = ck < 0.1 * vdd
-    holding = low & (t > DECISION_EDGES_NS[0] + 1.0)
-    out["q_low_v"] = float(q[holding & (t > DECISION_EDGES_NS[1] + 1.0)].max())
-    out["q_high_v"] = float(q[holding & (t < DECISION_EDGES_NS[1])].min())
+    holding = low & (t > edges[0] + 1.0)
+    out["q_low_v"] = float(q[holding & (t > edges[1] + 1.0)].max())
+    out["q_high_v"] = float(q[holding & (t < edges[1])].min())
     if recovery:
-        after = t >= RELEASE_NS
+        after = t >= release
         out["recover_ns"], out["recover_tau_ns"] = settling(t[after], held[after], tolerance)
     return out
 
@@ -802,9 +838,12 @@ def crossing_after(t, v, level, start, direction):
     return None
 
 
-def run_decision(env, folder, name, cm, tolerance, source_ohm=CMP_SOURCE_OHM, recovery=True):
-    stop_ns = DECISION_STOP_NS if recovery else HOLD_STOP_NS
-    run_deck(folder, name, decision_deck(env, cm, source_ohm, stop_ns), "comparator_decision_done")
+def run_decision(env, folder, name, cm, tolerance, source_ohm=CMP_SOURCE_OHM, recovery=True,
+                 clock=REFERENCE_CLOCK, input_v=1e-3):
+    if recovery and clock != REFERENCE_CLOCK:
+        raise BenchError("the recovery is measured on the reference clock only")
+    stop_ns = DECISION_STOP_NS if recovery else clock_times(clock)[2]
+    run_deck(folder, name, decision_deck(env, cm, source_ohm, stop_ns, clock, input_v), "comparator_decision_done")
     wave = pathlib.Path(folder) / (name + ".txt")
     (pathlib.Path(folder) / "decision.txt").rename(wave)
     try:
@@ -813,7 +852,8 @@ def run_decision(env, folder, name, cm, tolerance, source_ohm=CMP_SOURCE_OHM, re
         raise BenchError("cannot read %s: %s" % (wave, error))
     if data.ndim != 2 or data.shape[1] < 6:
         raise BenchError("%s holds no waveform" % wave)
-    return decision_figures(data[:, 0] * 1e9, data[:, 1], data[:, 3], data[:, 5], env["vdd"], tolerance, recovery)
+    return decision_figures(data[:, 0] * 1e9, data[:, 1], data[:, 3], data[:, 5], env["vdd"], tolerance, recovery,
+                            clock)
 
 
 # MISMATCH SEEDS
@@ -1062,7 +1102,8 @@ def nominal_tables(env, folder, base, bench):
 # whole replica against the pruned one, and the comparator over its common mode.
 
 def node_points(env, folder, base, crossings):
-    """Node and reference of each path at the ends of each code range, zq in place."""
+    """Node, reference, comparator input and comparator common mode of each path at the
+    ends of each code range, zq in place."""
     points = {}
     for sel in (4, 5, 6, 7):
         set_name = "o" if sel in (4, 5) else "m"
@@ -1088,7 +1129,8 @@ def node_points(env, folder, base, crossings):
                 raise BenchError("sel %d: no state %s" % (sel, label))
             node = vector(state, PATH_NODE[sel], label)
             reference = vector(state, "ref" if sel in (4, 6) else "out", label)
-            points[(sel, label)] = (node, reference, vector(state, "out", label) - vector(state, "ref", label))
+            out, ref = vector(state, "out", label), vector(state, "ref", label)
+            points[(sel, label)] = (node, reference, out - ref, (out + ref) / 2)
     return points
 
 
@@ -1101,6 +1143,34 @@ def sense_errors(points):
         strong, weak = ("fine63", "fine0") if sel in (4, 6) else ("fine0", "fine63")
         errors += int(points[(sel, strong)][2] <= 0) + int(points[(sel, weak)][2] >= 0)
     return errors
+
+
+def comparisons(points, windows, trim_v, vdd):
+    """(label, zq, common mode, input) of every comparison that calibration makes: the
+    offset trim with both inputs on one tap, the window checks with zq in place, open
+    and shorted, and each path at its start and found codes and its code range ends."""
+    found = [("trim", "resistor", trim_v, 0.0)]
+    for kind in ("resistor", "open", "short"):
+        window = windows.get(kind)
+        if window is None:
+            raise BenchError("no window check with zq %s" % kind)
+        found += [("sel2", kind, window["low_cm_v"], window["low_input_v"]),
+                  ("sel3", kind, window["high_cm_v"], window["high_input_v"])]
+    for (sel, label), point in sorted(points.items()):
+        found.append(("sel%d %s" % (sel, label), "resistor", point[3], point[2]))
+    for label, kind, cm, difference in found:
+        if not (math.isfinite(cm) and math.isfinite(difference) and 0 < cm < vdd and abs(difference) < vdd):
+            raise BenchError("comparison %s with zq %s has common mode %g V and input %g V" %
+                             (label, kind, cm, difference))
+    return found
+
+
+def lowest_comparison(found, kinds):
+    """The comparison of lowest common mode among those with zq of the given kinds."""
+    chosen = [entry for entry in found if entry[1] in kinds]
+    if not chosen:
+        raise BenchError("no comparison with zq %s" % " or ".join(kinds))
+    return min(chosen, key=lambda entry: entry[2])
 
 
 def whole_replica(env, folder):
@@ -1145,7 +1215,7 @@ def bench(env, folder):
     # NODE AGAINST CODES
     points = node_points(env, folder, base, result["crossings"])
     outside = 0
-    for (sel, label), (node, reference, _) in sorted(points.items()):
+    for (sel, label), (node, reference, _, _) in sorted(points.items()):
         figure("sel%d_%s_node_v" % (sel, label), node)
         figure("sel%d_%s_ref_v" % (sel, label), reference)
     for sel, pairs in ((4, ("zc0", "zc31")), (4, ("fine0", "fine63")), (5, ("fine0", "fine63")),
@@ -1188,22 +1258,44 @@ def bench(env, folder):
     figure("cmp_trim_step_mv", 1e3 * result["cmp_trim_step_v"])
     offset = result["cmp_offset_v"]
     figure("cmp_offset_swapped_mv", 1e3 * run_offset(env, folder, "offset_swapped", cm, 16, swap=1, expect=-offset))
-    # The offset at code 16 moves by under a millivolt with the common mode. At 0.17 V
-    # the trim step is about three quarters of the step at r50, so that step puts code
-    # 24 within 4 mV.
-    for level in (0.17, 0.6):
-        tag = "%03d" % round(100 * level)
-        low = run_offset(env, folder, "offset_cm%s_16" % tag, level, 16, expect=offset)
-        expect = low + 8 * result["cmp_trim_step_v"] if level < 0.25 else None
-        high = run_offset(env, folder, "offset_cm%s_24" % tag, level, 24, expect=expect)
-        figure("cmp_offset_cm%s_mv" % tag, 1e3 * low)
-        figure("cmp_trim_step_cm%s_mv" % tag, 1e3 * (high - low) / 8)
-    low_cm = run_decision(env, folder, "decisions_cm017", 0.17, result["tolerance_v"], recovery=False)
-    for key, value in (("cm017", low_cm), ("ref", result["decisions"])):
-        figure("cmp_decision_%s_rise_ns" % key, value["rise_ns"])
-        figure("cmp_decision_%s_fall_ns" % key, value["fall_ns"])
-    figure("cmp_q_low_v", max(low_cm["q_low_v"], result["decisions"]["q_low_v"]))
-    figure("cmp_q_high_v", min(low_cm["q_high_v"], result["decisions"]["q_high_v"]))
+    high_cm = run_offset(env, folder, "offset_cm060_16", 0.6, 16, expect=offset)
+    figure("cmp_offset_cm060_mv", 1e3 * high_cm)
+    figure("cmp_trim_step_cm060_mv", 1e3 * (run_offset(env, folder, "offset_cm060_24", 0.6, 24) - high_cm) / 8)
+    figure("cmp_decision_ref_rise_ns", result["decisions"]["rise_ns"])
+    figure("cmp_decision_ref_fall_ns", result["decisions"]["fall_ns"])
+
+    # LOWEST COMMON MODE
+    # With zq in place the decision is taken at 1 mV, the worst input at any common mode.
+    # With zq open or shorted the window checks compare nodes far apart, so the lowest of
+    # them is decided at its own input.
+    compared = comparisons(points, result["windows"], result["refs"][1] * vdd, vdd)
+    low = lowest_comparison(compared, ("resistor",))
+    fault = lowest_comparison(compared, ("open", "short"))
+    low_cm = run_decision(env, folder, "decisions_low_cm", low[2], result["tolerance_v"], recovery=False,
+                          clock=LOW_CM_CLOCK)
+    fault_cm = run_decision(env, folder, "decisions_zq_fault", fault[2], result["tolerance_v"], recovery=False,
+                            clock=LOW_CM_CLOCK, input_v=abs(fault[3]))
+    print("lowest common mode: %s with zq in place, %s with zq %s" % (low[0], fault[0], fault[1]))
+    # The offset at code 16 moves by under a millivolt with the common mode, and the trim step
+    # at r50 puts code 24 inside the narrow span. q is read when the logic samples it.
+    strobe_ns = STROBE_CYCLES * CK1G_NS
+    low_offset = run_offset(env, folder, "offset_low_cm_16", low[2], 16, expect=offset, read=strobe_ns)
+    high_offset = run_offset(env, folder, "offset_low_cm_24", low[2], 24,
+                             expect=low_offset + 8 * result["cmp_trim_step_v"], read=strobe_ns)
+    decision = max(low_cm["rise_ns"], low_cm["fall_ns"])
+    figure("cmp_low_cm_v", low[2])
+    figure("cmp_decision_low_cm_rise_ns", low_cm["rise_ns"])
+    figure("cmp_decision_low_cm_fall_ns", low_cm["fall_ns"])
+    figure("cmp_decision_low_cm_ns", decision)
+    figure("cmp_strobe_ns", strobe_ns)
+    figure("cmp_low_cm_margin_ns", strobe_ns - decision)
+    figure("cmp_offset_low_cm_mv", 1e3 * low_offset)
+    figure("cmp_trim_step_low_cm_mv", 1e3 * (high_offset - low_offset) / 8)
+    figure("cmp_zq_fault_cm_v", fault[2])
+    figure("cmp_zq_fault_input_mv", 1e3 * fault[3])
+    figure("cmp_decision_zq_fault_ns", max(fault_cm["rise_ns"], fault_cm["fall_ns"]))
+    figure("cmp_q_low_v", max(low_cm["q_low_v"], fault_cm["q_low_v"], result["decisions"]["q_low_v"]))
+    figure("cmp_q_high_v", min(low_cm["q_high_v"], fault_cm["q_high_v"], result["decisions"]["q_high_v"]))
     figure("cmp_recover_ns", result["decisions"]["recover_ns"])
     return figures
 

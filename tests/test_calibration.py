@@ -454,3 +454,98 @@ def test_bench_needs_its_environment(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "calibration_bench.py"), "tables", str(tmp_path)],
                          capture_output=True, text=True, env=env)
     assert run.returncode != 0 and "SIGNOFF_HEADER" in run.stderr
+
+
+# LOWEST COMMON MODE
+
+def window_case(low_out, low_ref, high_out, high_ref):
+    return {"low_cm_v": (low_out + low_ref) / 2, "low_input_v": low_out - low_ref,
+            "high_cm_v": (high_out + high_ref) / 2, "high_input_v": high_out - high_ref}
+
+
+def comparison_cases():
+    points = {(4, "zc0"): (0.43, 0.525, -0.095, 0.4775), (5, "fine0"): (0.345, 0.35, 0.005, 0.3475),
+              (7, "fine0"): (0.342, 0.35, 0.008, 0.346)}
+    windows = {"resistor": window_case(0.61, 0.385, 0.263, 0.315), "open": window_case(0.70, 0.385, 0.35, 0.315),
+               "short": window_case(0.35, 0.385, 0.0007, 0.315)}
+    return points, windows
+
+
+def test_window_common_modes():
+    state = {"v(zq)": 0.5, "v(out)": 0.6, "v(ref)": 0.385, "v(xrep.wt)": 0.699, "v(xrep.wbt)": 0.001,
+             "v(xrep.r55)": 0.385, "v(xrep.r45)": 0.315}
+    found = bench.window_figures({"sel2": state, "sel3": dict(state, **{"v(out)": 0.25, "v(ref)": 0.315})}, VDD)
+    assert found["low_cm_v"] == pytest.approx(0.4925) and found["high_cm_v"] == pytest.approx(0.2825)
+
+
+def test_lowest_comparison_with_zq_in_place_and_with_zq_faulted():
+    points, windows = comparison_cases()
+    found = bench.comparisons(points, windows, 0.35, VDD)
+    assert len(found) == 1 + 6 + len(points)
+    low = bench.lowest_comparison(found, ("resistor",))
+    assert low[:2] == ("sel3", "resistor")
+    assert low[2] == pytest.approx(0.289) and low[3] == pytest.approx(-0.052)
+    fault = bench.lowest_comparison(found, ("open", "short"))
+    assert fault[:2] == ("sel3", "short")
+    assert fault[2] == pytest.approx(0.15785) and fault[3] == pytest.approx(-0.3143)
+    # a path below the window check takes its place
+    points[(7, "fine0")] = (0.2, 0.35, -0.15, 0.275)
+    assert bench.lowest_comparison(bench.comparisons(points, windows, 0.35, VDD), ("resistor",))[0] == "sel7 fine0"
+    assert bench.lowest_comparison(found, ("resistor",))[2] > bench.lowest_comparison(found, ("short",))[2]
+
+
+def test_garbled_comparisons_fail():
+    points, windows = comparison_cases()
+    with pytest.raises(bench.BenchError, match="common mode"):
+        bench.comparisons({**points, (5, "fine0"): (0.345, 0.35, 0.005, float("nan"))}, windows, 0.35, VDD)
+    with pytest.raises(bench.BenchError, match="common mode"):
+        bench.comparisons(points, dict(windows, short=window_case(0.35, 0.385, -0.5, 0.315)), 0.35, VDD)
+    with pytest.raises(bench.BenchError, match="no window"):
+        bench.comparisons(points, {"resistor": windows["resistor"]}, 0.35, VDD)
+    with pytest.raises(bench.BenchError, match="no comparison"):
+        bench.lowest_comparison(bench.comparisons(points, windows, 0.35, VDD), ("shorted",))
+
+
+def test_decision_clocks():
+    assert bench.DECISION_EDGES_NS == pytest.approx((2.3, 4.3))
+    assert bench.RELEASE_NS == pytest.approx(5.12) and bench.HOLD_STOP_NS == pytest.approx(5.7)
+    edges, release, stop = bench.clock_times(bench.LOW_CM_CLOCK)
+    assert edges == pytest.approx((4.8, 9.3)) and release == pytest.approx(12.32) and stop == pytest.approx(12.9)
+    with pytest.raises(bench.BenchError, match="no input step"):
+        bench.clock_times((2.0, 1.5))
+
+
+def test_reference_decision_deck_keeps_its_waves():
+    text = bench.decision_deck({"header": "h", "netlist": "n", "vdd": VDD}, 0.35, 10e3, 8.0)
+    assert "vd d 0 pwl(0 -0.001 1.3n -0.001 1.35n 0.001 3.3n 0.001 3.35n -0.001)" in text
+    assert ("vck ck_s 0 pwl(0 0 0.3n 0 0.32n 0.7 1.1n 0.7 1.12n 0 2.3n 0 2.32n 0.7 3.1n 0.7 3.12n 0 "
+            "4.3n 0 4.32n 0.7 5.1n 0.7 5.12n 0)") in text
+    assert "rp ps inp 10000" in text and "vcm cm 0 dc 0.35" in text
+    wide = bench.decision_deck({"header": "h", "netlist": "n", "vdd": VDD}, 0.16, 10e3, 12.9,
+                               bench.LOW_CM_CLOCK, 0.314)
+    assert "vd d 0 pwl(0 -0.314 3.8n -0.314 3.85n 0.314 8.3n 0.314 8.35n -0.314)" in wide
+    assert "9.3n 0 9.32n 0.7 12.3n 0.7 12.32n 0)" in wide and "tran 2p 12.9n" in wide
+
+
+def long_clock_waves(rise_ns, fall_ns):
+    (first, second), _, stop = bench.clock_times(bench.LOW_CM_CLOCK)
+    t = numpy.arange(0, stop, 0.002)
+    ck = numpy.zeros_like(t)
+    for start in (0.3, first, second):
+        ck[(t >= start + 0.01) & (t < start + 3.01)] = VDD
+    q = numpy.where(t < first + 0.01 + rise_ns, 0.0, VDD)
+    q = numpy.where(t >= second + 0.01 + fall_ns, 0.0, q)
+    return t, ck, q, numpy.zeros_like(t)
+
+
+def test_slow_decisions_on_the_long_clock():
+    found = bench.decision_figures(*long_clock_waves(1.61, 0.4), VDD, 1e-4, recovery=False,
+                                   clock=bench.LOW_CM_CLOCK)
+    assert found["rise_ns"] == pytest.approx(1.61, abs=0.005) and found["fall_ns"] == pytest.approx(0.4, abs=0.005)
+    assert found["q_high_v"] == pytest.approx(VDD) and found["q_low_v"] == pytest.approx(0.0)
+    # the reference clock's edges see no decision in the same waves
+    with pytest.raises(bench.BenchError, match="no decision"):
+        bench.decision_figures(*long_clock_waves(1.61, 0.4), VDD, 1e-4, recovery=False)
+    # q that flips only after the clock has fallen has not decided
+    with pytest.raises(bench.BenchError, match="no decision"):
+        bench.decision_figures(*long_clock_waves(3.2, 0.4), VDD, 1e-4, recovery=False, clock=bench.LOW_CM_CLOCK)
