@@ -30,6 +30,9 @@ OP_STOP = 1e-12                # end of the shared operating point's run, before
 ZQ_OHM = 150.0                 # zq resistor and package, as the calibration bench
 PACKAGE_OHM = 0.1
 CMP_TRIM = 16                  # no added offset
+# Gmin stepping fails on the shared operating point at every corner and start state, and
+# the source stepping that ngspice tries last gives the solution, so that deck starts there.
+OP_OPTIONS = ".options noopiter gminsteps=0"
 
 CODE_PORTS = {
     "zc_o": ("zo", 5), "zc_m": ("zm", 5),
@@ -238,6 +241,42 @@ def merge_parallel(netlist):
             dropped.update(members[1:])
         part.body = [line for index, line in enumerate(part.body) if index not in dropped]
         removed += len(dropped)
+    return removed
+
+
+CAPACITOR = re.compile(r"(\S+)\s+(\S+)\s+(\S+)\s+(\{[^}]*\}|\S+)\s*(.*)")
+
+
+def merge_capacitors(netlist):
+    """Replaces the capacitors of a subcircuit that share both nodes by one of their summed value.
+
+    Linear capacitors in parallel are exactly one capacitor, and ngspice loads each
+    element at every iteration. A capacitor with any parameter but m is left alone.
+    Returns the number of capacitors taken out.
+    """
+    removed = 0
+    for part in netlist.subcircuits.values():
+        merged, body = {}, []
+        for line in part.body:
+            text = re.split(r"\s\$", line, maxsplit=1)[0].strip()
+            match = CAPACITOR.fullmatch(text) if text[:1] in "cC" else None
+            fields = match.group(5).split() if match else []
+            if not match or any(field.partition("=")[0].lower() != "m" for field in fields):
+                body.append(line)
+                continue
+            name, first, second, value = match.group(1, 2, 3, 4)
+            factors = [field.partition("=")[2] for field in fields]
+            term = "(" + value.strip("{}") + ")" + "".join("*" + factor for factor in factors if factor != "1")
+            pair = tuple(sorted((first.lower(), second.lower())))
+            if pair in merged:
+                merged[pair][1].append(term)
+                removed += 1
+            else:
+                merged[pair] = (len(body), [term])
+                body.append(f"{name} {first} {second}")
+        for index, terms in merged.values():
+            body[index] += " {" + "+".join(terms) + "}"
+        part.body = body
     return removed
 
 
@@ -453,6 +492,7 @@ def operating_point(args, part):
     lines, _ = circuit(args, part)
     lines = ["* kahlevel lane, shared operating point"] + lines
     lines += [
+        OP_OPTIONS,
         f".tran 0.5p {OP_STOP * 1e12:.1f}p",
         ".control",
         "set num_threads=1",
@@ -545,6 +585,7 @@ def write(args, folder):
     for cell in KIT_CELLS:
         args.netlist.ports(cell)
     args.merged = merge_parallel(args.netlist) if args.merge else 0
+    args.capacitors = merge_capacitors(args.netlist)
     args.netlist_path = folder / "cells_lane.spice"
     args.netlist_path.write_text(args.netlist.text())
 
@@ -626,7 +667,8 @@ def main(argv=None):
     except (ValueError, OSError) as error:
         print(f"lane_deck: {error}", file=sys.stderr)
         return 1
-    print(f"netlist: {args.merged} parallel instances merged into scaled ones, {args.devices} FinFETs a run")
+    print(f"netlist: {args.merged} parallel instances merged into scaled ones, {args.capacitors} parallel capacitors "
+          f"into others, {args.devices} FinFETs a run")
     for index, part in enumerate(parts):
         print(f"run{index}: words {part.first_word} to {part.first_word + len(part.words) - 1}, "
               f"checks symbols {8 * part.first_word + part.checked[0]} to {8 * part.first_word + part.checked[1] - 1}")

@@ -459,8 +459,11 @@ def test_runs_start_from_the_shared_operating_point(arguments, tmp_path):
         # the same circuit but for the words, which all hold the preamble until after the operating point
         same = [line for line in deck if not line.startswith("vd") and line in operating]
         assert len(same) > 100
+        # only the operating point deck skips the direct iteration, since a run starts from the nodeset
+        assert lane_deck.OP_OPTIONS in operating and lane_deck.OP_OPTIONS not in deck
         assert {line for line in deck if line.startswith(("x", "r", "vck", "vslice", "vbench", ".ic", ".option"))} \
-            == {line for line in operating if line.startswith(("x", "r", "vck", "vslice", "vbench", ".ic", ".option"))}
+            == {line for line in operating if line.startswith(("x", "r", "vck", "vslice", "vbench", ".ic", ".option"))
+                and line != lane_deck.OP_OPTIONS}
 
 
 # CALIBRATION BLOCKS IDLE
