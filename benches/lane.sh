@@ -3,7 +3,8 @@
 # them, LANE_LEAD_WORDS the words that each run sends ahead of its checked symbols,
 # LANE_DIVIDER_STATE (0 to 3, lane/divider_states.txt) the dividers' start state, and
 # LANE_PLOT a path for the far-pad eye. LANE_CODES names a codes file to run in place of
-# the chain's, for design runs only.
+# the chain's, for design runs only. The corner parameters duty (high fraction of every
+# phase) and qskew (s, ck90 and ck270 late) distort the bench clocks.
 set -euo pipefail
 root=$PWD
 cd "$SIGNOFF_DIR"
@@ -48,7 +49,7 @@ ic=$(awk -v s="$state" '$1 == s { print $3 }' "$root/lane/divider_states.txt")
 python3 "$root/benches/lane_deck.py" --root "$root" --header "$SIGNOFF_HEADER" \
     --netlist "$SIGNOFF_NETLIST" --codes "$codes" --words "$words" \
     --symbols "${LANE_SYMBOLS:-127}" --runs "$runs" --lead-words "${LANE_LEAD_WORDS:-1}" \
-    --divider-ic "$ic" --ck2g-parity "$parity" --out .
+    --divider-ic "$ic" --ck2g-parity "$parity" --duty "${SIGNOFF_DUTY:-0.5}" --qskew "${SIGNOFF_QSKEW:-0}" --out .
 folders=()
 for (( index = 0; index < runs; index++ )); do
     folders+=("run$index")
@@ -60,7 +61,7 @@ simulate() {
     local deck=$1 folder pids=()
     shift
     for folder in "$@"; do
-        rm -f "$folder"/status "$folder"/far.txt "$folder"/supply.txt "$folder"/nodes.txt
+        rm -f "$folder"/status "$folder"/far.txt "$folder"/supply.txt "$folder"/rails.txt "$folder"/nodes.txt
         ( cd "$folder" && { ngspice -b "$deck" > lane.log 2>&1; echo $? > status; times > times.txt; } ) &
         pids+=($!)
     done
@@ -74,8 +75,9 @@ simulate() {
 finished() {
     local folder=$1 file files=
     case $folder in
-        op) files=nodes.txt ;;
-        run*) files="far.txt supply.txt" ;;
+        op) files="nodes.txt supply.txt" ;;
+        mean) files=supply.txt ;;
+        run*) files="far.txt supply.txt rails.txt" ;;
     esac
     [ "$(cat "$folder/status" 2>/dev/null)" = 0 ] && grep -q '^lane_run_complete' "$folder/lane.log" \
         && ! grep -Eqi 'aborted|timestep too small|could not be simulated|^error' "$folder/lane.log" || return 1
@@ -118,13 +120,22 @@ cal_idle_uw=$(awk '$1 == "cal_idle_uw" && $2 == "=" { print $3 }' cal/lane.log)
 [[ $cal_idle_uw =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]] \
     || { echo "no idle power of the calibration blocks in $SIGNOFF_DIR/cal/lane.log" >&2; exit 1; }
 
+# RUNNING MEAN
+# The package's inductors and the decoupling start at the running slice's mean current,
+# not at the operating point's, whose clocks are stopped, and a load tops the slice up to
+# that mean until its pipeline is full. The step between the two would otherwise ring
+# through the checked symbols at the package resonance.
+simulate_twice mean
+python3 "$root/benches/lane_deck.py" start --op op/supply.txt --mean mean/supply.txt \
+    --window mean/window.txt start.sp > start.txt
+
 # TRANSISTOR RUNS
 simulate_twice "${folders[@]}"
 
 # FIGURES
 python3 "$root/benches/lanemeasure.py" $(printf -- '--run %s ' "${folders[@]}") \
-    --vdd "$SIGNOFF_VDD" --cal-idle-uw "$cal_idle_uw" --plot "$plot" > figures.txt
-cat figures.txt
+    --vdd "$SIGNOFF_VDD" --cal-idle-uw "$cal_idle_uw" --rails --plot "$plot" > figures.txt
+cat figures.txt start.txt
 
 # MODEL
 if [ -x "$model_wave" ] && [ -n "$params" ]; then
@@ -152,7 +163,7 @@ cpu() {
     awk -v name="$1" 'function seconds(text) { split(text, part, "m"); sub("s", "", part[2]); return part[1] * 60 + part[2] }
         NR == 2 { printf "%s = %.1f\n", name, seconds($1) + seconds($2) }' "$2"
 }
-for folder in op cal "${folders[@]}"; do
+for folder in op cal mean "${folders[@]}"; do
     cpu "${folder}_cpu_s" "$folder/times.txt"
 done
 for folder in "${folders[@]}"; do

@@ -3,12 +3,15 @@
 
 import argparse
 import dataclasses
+import math
 import pathlib
 import re
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from lanemeasure import check_prbs7, load_words, symbols_from_words  # noqa: E402
+from lanemeasure import GRAY, check_prbs7, load_wave, load_words, mean_current, symbols_from_words  # noqa: E402
 
 UI = 62.5e-12
 WORD = 8 * UI
@@ -33,6 +36,25 @@ CMP_TRIM = 16                  # no added offset
 # Gmin stepping fails on the shared operating point at every corner and start state, and
 # the source stepping that ngspice tries last gives the solution, so that deck starts there.
 OP_OPTIONS = ".options noopiter gminsteps=0"
+
+# Package and bump model of each supply rail, flip-chip: package planes, vias and ball
+# in series with the slice's share of bumps. With the slice's 300 pF of decoupling the
+# loop (both rails, 0.6 nH) resonates near 400 MHz, and sqrt(L/C) is 1.4 ohm.
+RAIL_OHM = 0.05
+RAIL_HENRY = 0.3e-9
+START_STEP = 25e-12            # points of the lead-in load
+START_SMOOTH = 4 * UI          # one clock period, over which the lead-in load is averaged
+START_FADE = 4 * UI            # the lead-in load falls to zero over this, ending at the window
+
+# The running mean current comes from a short deck that sends a de Bruijn sequence of the
+# four levels (every ordered pair of symbols once in 16), so one cycle of it weighs every
+# transition as PRBS7 nearly does. The window is one cycle of the symbols that pass the
+# driver MEAN_LATENCY after launch, and the pattern runs 4 symbols ahead of it and 12
+# after, which covers the slice's latency at every corner.
+MEAN_PATTERN = (0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3)
+MEAN_WINDOW = (4, 20)          # symbols of the mean deck whose current is averaged
+MEAN_LATENCY = 0.85e-9         # launch to driver
+MEAN_STEP = 2e-12
 
 CODE_PORTS = {
     "zc_o": ("zo", 5), "zc_m": ("zm", 5),
@@ -384,8 +406,107 @@ def timing_text(t_first, checked):
             f"max_latency={MAX_LATENCY:.6e}\nstop={stop_time(t_first, checked):.6e}\n")
 
 
-def circuit(args, part):
-    """Element lines of the lane, the same for the operating point and every run up to the words."""
+def clock_timing(duty=0.5, skew=0.0):
+    """(starts high, delay, flat top) of the pulses of ck0 to ck270, high for duty of the period,
+    with ck90 and ck270 skew late.
+
+    Rising edges stay on the quarter-rate grid and the falling edges move with the duty
+    cycle. Each phase starts at its steady-state level, so the first cycle is already in
+    quadrature: ck90 and ck180 start high, and in a pulse that starts high pw is the low time.
+    """
+    if not 0.2 <= duty <= 0.8:
+        raise ValueError(f"clock duty cycle {duty} is outside 0.2 to 0.8")
+    if not abs(skew) <= UI / 4:
+        raise ValueError(f"quadrature skew {skew} s is beyond a quarter UI")
+    period = 4 * UI
+    timing = []
+    for index in range(4):
+        rise = CLOCK_START + index * UI - (period if index == 3 else 0.0) + (skew if index % 2 else 0.0)
+        if index in (1, 2):
+            timing.append((True, rise - (1 - duty) * period, (1 - duty) * period - CLOCK_EDGE))
+        else:
+            timing.append((False, rise, duty * period - CLOCK_EDGE))
+        if timing[-1][1] <= OP_STOP:
+            raise ValueError(f"clock phase {90 * index} would move at {timing[-1][1]:.3e} s, within the operating point")
+    return timing
+
+
+def clock_sources(duty=0.5, skew=0.0):
+    """Pulse sources of ck0 to ck270 (clock_timing)."""
+    sources = []
+    for starts_high, delay, flat in clock_timing(duty, skew):
+        levels = "{vdd} 0" if starts_high else "0 {vdd}"
+        timing = " ".join(f"{round(value * 1e12, 3):g}p" for value in (delay, CLOCK_EDGE, CLOCK_EDGE, flat, 4 * UI))
+        sources.append(f"pulse({levels} {timing})")
+    return sources
+
+
+def supply_lines(ideal=False):
+    """Bench supply, and the package and bump model of both rails between it and the slice."""
+    if ideal:
+        return ["* SUPPLIES", "vslice vdd 0 {vdd}"]
+    return ["* SUPPLIES AND PACKAGE",
+            "vslice vdd_bench 0 {vdd}",
+            f"rpkg_vdd vdd_bench vdd_pkg {RAIL_OHM:g}",
+            f"lpkg_vdd vdd_pkg vdd {RAIL_HENRY:g}",
+            f"lpkg_vss vss vss_pkg {RAIL_HENRY:g}",
+            f"rpkg_vss vss_pkg 0 {RAIL_OHM:g}"]
+
+
+def mean_words():
+    """(msb, lsb) words of the mean deck: two cycles of MEAN_PATTERN, then its second word held."""
+    levels = list(MEAN_PATTERN) * 2
+    words = []
+    for word in range(len(levels) // 8):
+        symbols = levels[8 * word:8 * word + 8]
+        words.append(tuple(sum(GRAY[level][bit] << k for k, level in enumerate(symbols)) for bit in (0, 1)))
+    return words
+
+
+def mean_window(t_first):
+    """Start and end of the mean deck's averaging window, in seconds."""
+    return tuple(t_first + symbol * UI + MEAN_LATENCY for symbol in MEAN_WINDOW)
+
+
+def lead_in_load(op_current, running, times, currents, end):
+    """(time, A) points of the load that tops the slice's lead-in current up to the running mean.
+
+    Until the pipeline is full the slice draws less than it does running, and that
+    deficit would ring the package through the first checked symbols. The mean deck
+    starts from the same operating point and clocks as every run, so its current,
+    averaged over a clock period, gives the deficit. The load starts at exactly the
+    running mean less the operating point's current and falls to zero by end.
+    """
+    for name, value in (("operating-point", op_current), ("running mean", running)):
+        if not (math.isfinite(value) and 0 < value < 1):
+            raise ValueError(f"{name} supply current {value} A is not a slice's")
+    if not end > START_FADE:
+        raise ValueError(f"the lead-in ends at {end:.3e} s, before its load could fade")
+    points = [(0.0, running - op_current)]
+    for time in np.arange(START_STEP, end - START_STEP / 2, START_STEP):
+        begin, stop = max(0.0, time - START_SMOOTH / 2), time + START_SMOOTH / 2
+        fade = min(1.0, (end - time) / START_FADE)
+        points.append((float(time), fade * (running - mean_current(times, currents, begin, stop))))
+    points.append((end, 0.0))
+    return points
+
+
+def start_text(points):
+    """The runs' start file: the lead-in load between the slice's rails.
+
+    A B source sets no breakpoint at its points, and its pwl holds the last value,
+    which is zero, because the table ends flat.
+    """
+    points = list(points) + [(points[-1][0] + 1e-9, points[-1][1])]
+    values = ", ".join(f"{time:.6e}, {current:.6e}" for time, current in points)
+    return f"bstart vdd vss i=pwl(time, {values})\n"
+
+
+def circuit(args, part, ideal=False):
+    """Element lines of the lane, the same for the operating point and every run up to the words.
+
+    With ideal the slice hangs on the bench supply directly, without the package.
+    """
     first = launch_time(args.ck2g_parity)
     lines = [
         f'.include "{args.header}"',
@@ -394,17 +515,11 @@ def circuit(args, part):
     lines += [f'.include "{args.root}/lane/{block}.sp"' for block in ("clocking", "serializer", "driver_side", "slice")]
     lines += [f'.include "{args.root}/channel/channel.sp"', ""]
 
-    lines += ["* SUPPLIES", "vslice vdd 0 {vdd}", "vbench vddb 0 {vdd}", ""]
+    lines += supply_lines(ideal) + ["vbench vddb 0 {vdd}", ""]
 
     lines.append("* BENCH CLOCKS")
-    # Each phase starts at its steady-state level, so the first cycle is already in
-    # quadrature: ck90 starts high and falls first, ck270 starts low and rises first.
-    for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        delay = CLOCK_START - (index % 2) * UI
-        low, high = ("0", "{vdd}") if index in (0, 3) else ("{vdd}", "0")
-        width = 2 * UI - CLOCK_EDGE
-        lines.append(f"v{phase} {phase}_src 0 pulse({low} {high} {delay * 1e12:.2f}p {CLOCK_EDGE * 1e12:.1f}p "
-                     f"{CLOCK_EDGE * 1e12:.1f}p {width * 1e12:.2f}p {4 * UI * 1e12:.1f}p)")
+    for phase, source in zip(("ck0", "ck90", "ck180", "ck270"), clock_sources(args.duty, args.qskew)):
+        lines.append(f"v{phase} {phase}_src 0 {source}")
         lines.append(f"r{phase} {phase}_src {phase} 100")
     lines.append("")
 
@@ -435,7 +550,7 @@ def circuit(args, part):
         lines.append(f"v{port} {port} 0 {{{bit}*vdd}}")
     lines.append("")
 
-    ports = ["vdd", "0", "ck0", "ck90", "ck180", "ck270", "ck2g", "ck1g"]
+    ports = ["vdd", "0" if ideal else "vss", "ck0", "ck90", "ck180", "ck270", "ck2g", "ck1g"]
     ports += [f"msb{k}" for k in range(8)] + [f"lsb{k}" for k in range(8)]
     ports += [port for port, _ in code_bits(args.codes)] + ["txp", "txn"]
     lines.append("* SLICE, CHANNEL, MODULATOR")
@@ -456,24 +571,28 @@ def circuit(args, part):
 
 
 def build(args, part):
-    """A run's deck, which starts from the shared operating point when nodeset names its file."""
+    """A run's deck, which starts from the shared operating point when nodeset names its file,
+    with the lead-in load of the start file, so that the package starts at the running mean."""
     lines, first = circuit(args, part)
     stop = stop_time(first, part.checked)
     lines = ["* kahlevel lane, recorded words through the slice, pads and channel"] + lines
     if args.nodeset:
         lines.append(f'.include "{args.nodeset}"')
+    lines.append(f'.include "{args.start}"')
     lines += [
         # Only what the measurement reads is kept, which spares ngspice storing every
         # node at every time point (about 190 MB a run).
-        ".save v(outp) v(outn) i(vslice)",
+        ".save v(outp) v(outn) i(vslice) v(vdd) v(vss)",
         f".tran 0.5p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p",
         ".control",
         "set num_threads=1",
         "run",
         "let vfar = v(outp) - v(outn)",
         "let isupply = -i(vslice)",
+        "let vrail = v(vdd) - v(vss)",
         "wrdata far.txt vfar",
         "wrdata supply.txt isupply",
+        "wrdata rails.txt vrail",
         "rusage totiter traniter tranpoints",
         "echo lane_run_complete",
         ".endc",
@@ -487,7 +606,8 @@ def operating_point(args, part):
 
     Every run holds the same preamble through its operating point, so this one
     solution serves all of them. It is taken from a transient start, where the
-    dividers' .ic holds, and written at OP_STOP, before any source moves.
+    dividers' .ic holds, and written at OP_STOP, before any source moves. Its supply
+    current is the slice's with the clocks stopped, since the lead-in load is not here.
     """
     lines, _ = circuit(args, part)
     lines = ["* kahlevel lane, shared operating point"] + lines
@@ -498,12 +618,59 @@ def operating_point(args, part):
         "set num_threads=1",
         "run",
         "wrnodev nodes.txt",
+        "let isupply = -i(vslice)",
+        "wrdata supply.txt isupply",
         "rusage totiter traniter tranpoints",
         "echo lane_run_complete",
         ".endc",
         ".end",
     ]
     return lines
+
+
+def mean_deck(args):
+    """The deck whose supply current gives the running mean: the slice on the bench supply
+    alone, from the shared operating point, sending MEAN_PATTERN."""
+    part = Part(0, mean_words(), MEAN_WINDOW)
+    lines, first = circuit(args, part, ideal=True)
+    window = mean_window(first)
+    lines = ["* kahlevel lane, running mean supply current"] + lines
+    if args.nodeset:
+        lines.append(f'.include "{args.nodeset}"')
+    lines += [
+        ".save i(vslice)",
+        # At 4 ps the tt_25c deck, and at 2.25 ps the ff_0c deck, stopped with "timestep too small".
+        f".tran 0.5p {window[1] * 1e12:.1f}p 0 {MEAN_STEP * 1e12:g}p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "let isupply = -i(vslice)",
+        "wrdata supply.txt isupply",
+        "rusage totiter traniter tranpoints",
+        "echo lane_run_complete",
+        ".endc",
+        ".end",
+    ]
+    return lines, window
+
+
+def read_start(op_supply, mean_supply, window):
+    """Slice current in the operating point, the running mean, and the lead-in load, from the
+    op and mean folders' files."""
+    t, i = load_wave(op_supply)
+    if t[-1] < OP_STOP * (1 - 1e-6):
+        raise ValueError(f"{op_supply}: ends at {t[-1]:.3e} s, before the operating point's {OP_STOP:.1e} s")
+    text = pathlib.Path(window).read_text()
+    match = re.fullmatch(r"start=(\S+)\nstop=(\S+)\n", text)
+    if not match:
+        raise ValueError(f"{window}: not a start= and stop= line")
+    try:
+        begin, end = float(match[1]), float(match[2])
+    except ValueError:
+        raise ValueError(f"{window}: not a time in {text.strip()!r}") from None
+    times, currents = load_wave(mean_supply)
+    running = mean_current(times, currents, begin, end)
+    return float(i[-1]), running, lead_in_load(float(i[-1]), running, times, currents, begin)
 
 
 def nodeset_text(text):
@@ -582,7 +749,7 @@ def write(args, folder):
     parts = split(args.words, args.symbols, args.runs, args.lead)
 
     args.netlist = read_netlist(pathlib.Path(args.netlist_file).read_text())
-    for cell in KIT_CELLS:
+    for cell in KIT_CELLS + ("decap",):
         args.netlist.ports(cell)
     args.merged = merge_parallel(args.netlist) if args.merge else 0
     args.capacitors = merge_capacitors(args.netlist)
@@ -592,6 +759,11 @@ def write(args, folder):
     (folder / "op").mkdir(parents=True, exist_ok=True)
     (folder / "op" / "lane.sp").write_text("\n".join(operating_point(args, parts[0])) + "\n")
     args.nodeset = folder / "op" / "nodeset.sp"
+    args.start = folder / "start.sp"
+    (folder / "mean").mkdir(parents=True, exist_ok=True)
+    lines, window = mean_deck(args)
+    (folder / "mean" / "lane.sp").write_text("\n".join(lines) + "\n")
+    (folder / "mean" / "window.txt").write_text(f"start={window[0]:.6e}\nstop={window[1]:.6e}\n")
     if args.calibration:
         lines = calibration_idle(args)
         (folder / "cal").mkdir(parents=True, exist_ok=True)
@@ -641,12 +813,19 @@ def main(argv=None):
                        help="keep parallel instances apart, to check the merged netlist against")
     decks.add_argument("--no-calibration", dest="calibration", action="store_false",
                        help="write no deck for the calibration blocks' idle power")
+    decks.add_argument("--duty", type=float, default=0.5, help="high fraction of every clock phase")
+    decks.add_argument("--qskew", type=float, default=0.0, help="ck90 and ck270 late by this many seconds")
     decks.add_argument("--out", default=".", help="folder for the run folders")
     nodeset = commands.add_parser("nodeset", help="turn the operating point's node voltages into .nodeset lines")
     nodeset.add_argument("nodes")
     nodeset.add_argument("out")
+    start = commands.add_parser("start", help="the runs' start file from the operating point's and the mean deck's currents")
+    start.add_argument("--op", required=True, help="supply current of the operating-point deck")
+    start.add_argument("--mean", required=True, help="supply current of the mean deck")
+    start.add_argument("--window", required=True, help="the mean deck's window.txt")
+    start.add_argument("out")
     argv = sys.argv[1:] if argv is None else list(argv)
-    if not argv or argv[0] not in ("decks", "nodeset", "-h", "--help"):
+    if not argv or argv[0] not in ("decks", "nodeset", "start", "-h", "--help"):
         argv = ["decks"] + argv
     args = parser.parse_args(argv)
 
@@ -657,6 +836,18 @@ def main(argv=None):
             print(f"lane_deck: {args.nodes}: {error}", file=sys.stderr)
             return 1
         pathlib.Path(args.out).write_text(text)
+        return 0
+
+    if args.command == "start":
+        try:
+            op_current, running, points = read_start(args.op, args.mean, args.window)
+            text = start_text(points)
+        except (ValueError, OSError) as error:
+            print(f"lane_deck: {error}", file=sys.stderr)
+            return 1
+        pathlib.Path(args.out).write_text(text)
+        print(f"supply_op_ma = {op_current * 1e3:.4f}")
+        print(f"supply_mean_ma = {running * 1e3:.4f}")
         return 0
 
     args.divider_ic = [item.split("=") for item in args.divider_ic.split(",") if item]

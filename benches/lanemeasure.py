@@ -192,14 +192,16 @@ def load_timing(path):
     return timing
 
 
-def load_run(folder, supply=False):
-    """A run folder's far-pad wave, sent levels and timing, and its supply current if asked."""
+def load_run(folder, supply=False, rails=False):
+    """A run folder's far-pad wave, sent levels and timing, and its supply current and rail voltage if asked."""
     folder = pathlib.Path(folder)
     timing = load_timing(folder / "timing.txt")
     t, v = load_wave(folder / "far.txt")
     run = Run(t, v, load_levels(folder / "sent.txt"), timing["t_first"], timing["checked"], name=str(folder))
     if supply:
         run.supply = load_wave(folder / "supply.txt")
+    if rails:
+        run.rails = load_wave(folder / "rails.txt")
     return run, timing
 
 
@@ -223,6 +225,7 @@ class Run:
     checked: tuple             # START:STOP into sent, STOP excluded
     name: str = "run"
     supply: tuple = None       # time and current, positive when drawn
+    rails: tuple = None        # time and VDD less VSS at the slice
 
 
 @dataclasses.dataclass
@@ -466,6 +469,57 @@ def energy_of_runs(runs, vdd, ui, latency):
     return energy / bits
 
 
+# SUPPLY
+
+def mean_current(t, i, t0, t1):
+    """Mean of a current over [t0, t1], in its own unit."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if not t0 < t1:
+        raise ValueError(f"current window {t0:.4e} to {t1:.4e} s is empty")
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"current window {t0:.4e} to {t1:.4e} s is outside the data ({t[0]:.4e} to {t[-1]:.4e} s)")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    currents = np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]))
+    return float(np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times)) / (t1 - t0))
+
+
+def checked_windows(runs, ui, latency):
+    """(run, start, end) of each run's checked symbols as they pass the far pad."""
+    for run in runs:
+        start, stop = run.checked
+        t0 = run.t_first + start * ui + latency
+        yield run, t0, t0 + (stop - start) * ui
+
+
+def supply_droop(runs, vdd, ui, latency):
+    """Worst dip of the slice's rails (VDD less VSS at the slice) below the bench supply vdd,
+    over every run's checked symbols as they pass the far pad, in V."""
+    worst = -math.inf
+    for run, t0, t1 in checked_windows(runs, ui, latency):
+        if run.rails is None:
+            raise ValueError(f"{run.name}: no rail voltage")
+        t, v = run.rails
+        if t0 < t[0] or t1 > t[-1]:
+            raise ValueError(f"{run.name}: rail voltage {t[0]:.4e} to {t[-1]:.4e} s does not hold {t0:.4e} to {t1:.4e} s")
+        inside = (t > t0) & (t < t1)
+        lowest = min(float(v[inside].min()) if inside.any() else math.inf, *np.interp([t0, t1], t, v))
+        worst = max(worst, vdd - lowest)
+    return worst
+
+
+def supply_mean_of_runs(runs, ui, latency):
+    """Mean supply current over every run's checked symbols as they pass the far pad, in A."""
+    charge, span = 0.0, 0.0
+    for run, t0, t1 in checked_windows(runs, ui, latency):
+        if run.supply is None:
+            raise ValueError(f"{run.name}: no supply current")
+        charge += mean_current(*run.supply, t0, t1) * (t1 - t0)
+        span += t1 - t0
+    return charge / span
+
+
 # EYE PLOT
 
 def plot_eye(runs, ui, result, path):
@@ -511,15 +565,18 @@ def energy_with_idle(slice_pj, idle_uw, ui):
     return slice_pj + idle_uw * 1e-6 * (ui / 2) * 1e12
 
 
-def measure_runs(folders, vdd=None, cal_idle_uw=None):
-    """Result, figures and runs of run folders (far.txt, sent.txt, timing.txt, and supply.txt with vdd).
+def measure_runs(folders, vdd=None, cal_idle_uw=None, rails=False):
+    """Result, figures and runs of run folders (far.txt, sent.txt, timing.txt, supply.txt with vdd,
+    and rails.txt with rails).
 
     The energy row needs both the slice's supply and the calibration blocks' idle power,
     so without the latter only the slice's energy is given.
     """
     if cal_idle_uw is not None and vdd is None:
         raise ValueError("the calibration blocks' idle power needs the slice's supply voltage too")
-    runs, timings = zip(*(load_run(folder, supply=vdd is not None) for folder in folders))
+    if rails and vdd is None:
+        raise ValueError("the supply droop needs the bench supply voltage")
+    runs, timings = zip(*(load_run(folder, supply=vdd is not None, rails=rails) for folder in folders))
     for name in ("ui", "max_latency"):
         if len({timing[name] for timing in timings}) > 1:
             raise ValueError(f"the runs differ in {name}")
@@ -528,6 +585,9 @@ def measure_runs(folders, vdd=None, cal_idle_uw=None):
     figures = result.figures()
     if vdd is not None:
         figures["energy_slice_pj_per_bit"] = energy_of_runs(runs, vdd, ui, result.latency_s)
+        figures["supply_checked_ma"] = 1e3 * supply_mean_of_runs(runs, ui, result.latency_s)
+    if rails:
+        figures["supply_droop_mv"] = 1e3 * supply_droop(runs, vdd, ui, result.latency_s)
     if cal_idle_uw is not None:
         figures["cal_idle_uw"] = cal_idle_uw
         figures["energy_pj_per_bit"] = energy_with_idle(figures["energy_slice_pj_per_bit"], cal_idle_uw, ui)
@@ -540,11 +600,13 @@ def main(argv=None):
                         help="run folder with far.txt, sent.txt and timing.txt (and supply.txt with --vdd)")
     parser.add_argument("--vdd", type=float, help="supply voltage (V) for the energy")
     parser.add_argument("--cal-idle-uw", type=float, help="static power of the idle calibration blocks (uW)")
+    parser.add_argument("--rails", action="store_true",
+                        help="supply droop from rails.txt in every run folder (needs --vdd)")
     parser.add_argument("--plot", help="PNG of the far-pad eye")
     args = parser.parse_args(argv)
 
     try:
-        result, figures, runs, ui = measure_runs(args.run, args.vdd, args.cal_idle_uw)
+        result, figures, runs, ui = measure_runs(args.run, args.vdd, args.cal_idle_uw, args.rails)
         if args.plot:
             plot_eye(runs, ui, result, args.plot)
     except (ValueError, OSError) as error:

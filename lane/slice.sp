@@ -36,6 +36,9 @@ xdrvn VDD VSS d11 d10 d01 d00 p11 p10 p01 p00 zo0 zo1 zo2 zo3 zo4 zm0 zm1 zm2 zm
 xpadp VSS txp esd_pad
 xpadn VSS txn esd_pad
 
+* DECOUPLING
+xdecap VDD VSS decap
+
 * WIRE LOADS
 * Estimated from the planned floorplan at 0.2 fF/um: clock phases run about
 * 40 um across both streams, and the decode lines 25 um to both driver sides.

@@ -2,6 +2,7 @@ import pathlib
 import re
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -39,6 +40,9 @@ M0 Y A VSS VSS nmos_lvt nfin=2
 .subckt BUFx4_ASAP7_75t_L VSS VDD A Y
 M0 Y A VSS VSS nmos_lvt nfin=4
 .ends
+.subckt decap VDD VSS
+Nbank VSS VDD VSS VSS nmos_lvt nfin=1000 l=20n
+.ends
 """
 CALIBRATION_CELLS = f"""* calibration cells
 .subckt replica VDD VSS {REPLICA_PORTS}
@@ -65,6 +69,9 @@ class Arguments:
     calibration = True
     netlist_path = "cells_lane.spice"
     nodeset = "op/nodeset.sp"
+    start = "start.sp"
+    duty = 0.5
+    qskew = 0.0
 
 
 @pytest.fixture
@@ -507,3 +514,153 @@ def test_run_decks_keep_the_exact_step(arguments):
     lines, _ = lane_deck.build(arguments, lane_deck.split(arguments.words)[0])
     step = re.fullmatch(r"\.tran 0\.5p \S+p 0 (\S+)p", next(line for line in lines if line.startswith(".tran")))
     assert float(step[1]) * 1e-12 == pytest.approx(lane_deck.MAX_STEP, rel=1e-9)
+
+
+# IMPAIRED CLOCKS
+
+def clock_edges(lines):
+    """Half-supply rising crossing (ps, modulo the period) and high fraction of each phase's pulse."""
+    edges = {}
+    for line in lines:
+        if match := re.match(r"v(ck\d+) \S+ 0 pulse\((\S+) (\S+) ([-\d.]+)p ([\d.]+)p ([\d.]+)p ([\d.]+)p ([\d.]+)p\)", line):
+            starts_high = match[2] == "{vdd}"
+            delay, rise, fall, flat, period = (float(match[k]) for k in range(4, 9))
+            first = delay + rise / 2                 # the first change, whichever way
+            second = delay + rise + flat + fall / 2
+            up, down = (second, first) if starts_high else (first, second)
+            high = (down - up) % period
+            edges[match[1]] = (up % period, high / period)
+    return edges
+
+
+def test_clean_clocks_are_half_high_on_the_grid(arguments):
+    lines, _ = lane_deck.build(arguments, lane_deck.split(arguments.words)[0])
+    edges = clock_edges(lines)
+    grid = {phase: (110.0 + 62.5 * index) % 250.0 for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270"))}
+    for phase, (up, high) in edges.items():
+        assert up == pytest.approx(grid[phase])
+        assert high == pytest.approx(0.5)
+
+
+def test_duty_moves_only_the_falling_edges_and_skew_delays_ck90_and_ck270(arguments):
+    arguments.duty, arguments.qskew = 0.48, 3e-12
+    lines, _ = lane_deck.build(arguments, lane_deck.split(arguments.words)[0])
+    edges = clock_edges(lines)
+    for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        up, high = edges[phase]
+        assert up == pytest.approx((110.0 + 62.5 * index + (3.0 if index % 2 else 0.0)) % 250.0)
+        assert high == pytest.approx(0.48)
+    arguments.duty, arguments.qskew = 0.52, -2e-12
+    edges = clock_edges(lane_deck.build(arguments, lane_deck.split(arguments.words)[0])[0])
+    assert edges["ck90"][0] == pytest.approx(170.5) and edges["ck180"][1] == pytest.approx(0.52)
+
+
+@pytest.mark.parametrize("duty, skew", [(0.1, 0.0), (0.9, 0.0), (0.5, 20e-12), (float("nan"), 0.0), (0.5, float("nan"))])
+def test_impossible_clocks_fail(arguments, duty, skew):
+    arguments.duty, arguments.qskew = duty, skew
+    with pytest.raises(ValueError):
+        lane_deck.build(arguments, lane_deck.split(arguments.words)[0])
+
+
+# SUPPLY NETWORK
+
+def test_slice_hangs_on_the_package_in_every_run(arguments, tmp_path):
+    lane_deck.write(arguments, tmp_path)
+    operating = (tmp_path / "op" / "lane.sp").read_text().splitlines()
+    assert not any(line.startswith("bstart") or "start.sp" in line for line in operating)
+    for index in range(arguments.runs):
+        deck = (tmp_path / f"run{index}" / "lane.sp").read_text().splitlines()
+        assert "vslice vdd_bench 0 {vdd}" in deck
+        assert "lpkg_vdd vdd_pkg vdd 3e-10" in deck and "lpkg_vss vss vss_pkg 3e-10" in deck
+        assert "rpkg_vdd vdd_bench vdd_pkg 0.05" in deck and "rpkg_vss vss_pkg 0 0.05" in deck
+        assert next(line for line in deck if line.startswith("xslice ")).split()[1:3] == ["vdd", "vss"]
+        assert f'.include "{tmp_path / "start.sp"}"' in deck
+        assert "wrdata rails.txt vrail" in deck and "let vrail = v(vdd) - v(vss)" in deck
+
+
+def test_mean_deck_runs_the_pattern_on_the_bench_supply(arguments, tmp_path):
+    lane_deck.write(arguments, tmp_path)
+    deck = (tmp_path / "mean" / "lane.sp").read_text().splitlines()
+    assert "vslice vdd 0 {vdd}" in deck
+    assert not any(line.startswith(("lpkg", "bstart")) or "start.sp" in line for line in deck)
+    assert next(line for line in deck if line.startswith("xslice ")).split()[1:3] == ["vdd", "0"]
+    assert f'.include "{tmp_path / "op" / "nodeset.sp"}"' in deck
+    window = (tmp_path / "mean" / "window.txt").read_text()
+    first = lane_deck.launch_time(0)
+    start, stop = (float(value) for value in re.findall(r"=(\S+)", window))
+    assert start == pytest.approx(first + 4 * lane_deck.UI + lane_deck.MEAN_LATENCY, abs=1e-15)
+    assert stop - start == pytest.approx(16 * lane_deck.UI, abs=1e-15)
+    assert any(line.startswith(".tran") and f"{stop * 1e12:.1f}p" in line for line in deck)
+
+
+def test_mean_pattern_holds_every_transition_once():
+    pattern = lane_deck.MEAN_PATTERN
+    pairs = {(pattern[k - 1], pattern[k]) for k in range(len(pattern))}
+    assert len(pattern) == 16 and len(pairs) == 16
+    words = lane_deck.mean_words()
+    assert lane_deck.symbols_from_words(words) == list(pattern) * 2
+    # the window starts after a symbol of the pattern, so it holds one whole cycle
+    assert lane_deck.MEAN_WINDOW[1] - lane_deck.MEAN_WINDOW[0] == 16 and lane_deck.MEAN_WINDOW[0] >= 1
+
+
+def write_supply(path, times, currents):
+    path.write_text("".join(f" {t:.10e}  {i:.10e} \n" for t, i in zip(times, currents)))
+
+
+def lead_in_supply(t):
+    """7 mA until 0.5 ns, then 10 mA and 30 mA in turn each UI."""
+    return np.where(t < 0.5e-9, 7e-3, np.where((t // lane_deck.UI) % 2 == 0, 10e-3, 30e-3))
+
+
+def test_lead_in_load_tops_the_slice_up_to_the_running_mean(tmp_path):
+    write_supply(tmp_path / "op.txt", np.linspace(0.0, 1e-12, 12), np.full(12, 7e-3))
+    t = np.arange(0.0, 3e-9, 0.1e-12)
+    write_supply(tmp_path / "mean.txt", t, lead_in_supply(t))
+    window = (1.5e-9, 1.5e-9 + 16 * lane_deck.UI)
+    (tmp_path / "window.txt").write_text(f"start={window[0]:.6e}\nstop={window[1]:.6e}\n")
+    op, mean, points = lane_deck.read_start(tmp_path / "op.txt", tmp_path / "mean.txt", tmp_path / "window.txt")
+    assert op == pytest.approx(7e-3) and mean == pytest.approx(20e-3, rel=1e-3)
+
+    load = dict(points)
+    assert load[0.0] == pytest.approx(13e-3, rel=1e-3)
+    # the slice and the load together draw the running mean through the lead-in
+    times = np.array(sorted(load))
+    assert load[times[times > 0.3e-9][0]] == pytest.approx(13e-3, rel=1e-3)
+    assert abs(load[times[(times > 0.7e-9) & (times < 1.2e-9)][0]]) < 0.1e-3
+    assert times[-1] == pytest.approx(window[0]) and load[times[-1]] == 0.0
+    assert np.all(np.diff(times) > 0)
+
+    assert lane_deck.main(["start", "--op", str(tmp_path / "op.txt"), "--mean", str(tmp_path / "mean.txt"),
+                           "--window", str(tmp_path / "window.txt"), str(tmp_path / "start.sp")]) == 0
+    text = (tmp_path / "start.sp").read_text()
+    assert re.fullmatch(r"bstart vdd vss i=pwl\(time, 0\.000000e\+00, 1\.[23]\d*e-02, 2\.500000e-11, .*"
+                        r", 1\.500000e-09, 0\.000000e\+00, 2\.500000e-09, 0\.000000e\+00\)\n", text)
+
+
+def test_start_from_bad_files_fails(tmp_path):
+    write_supply(tmp_path / "op.txt", np.linspace(0.0, 1e-12, 12), np.full(12, 7e-3))
+    t = np.arange(0.0, 3e-9, 1e-12)
+    write_supply(tmp_path / "mean.txt", t, lead_in_supply(t))
+    (tmp_path / "window.txt").write_text("start=1e-9\nstop=2e-9\n")
+    arguments = ["start", "--op", str(tmp_path / "op.txt"), "--mean", str(tmp_path / "mean.txt"),
+                 "--window", str(tmp_path / "window.txt"), str(tmp_path / "start.sp")]
+    assert lane_deck.main(arguments) == 0
+
+    (tmp_path / "window.txt").write_text("start=1e-9\nstop=4e-9\n")
+    assert lane_deck.main(arguments) == 1
+    (tmp_path / "window.txt").write_text("from 1e-9 to 2e-9\n")
+    assert lane_deck.main(arguments) == 1
+    (tmp_path / "window.txt").write_text("start=1e-9\nstop=2e-9\n")
+    write_supply(tmp_path / "op.txt", np.linspace(0.0, 0.5e-12, 12), np.full(12, 7e-3))
+    assert lane_deck.main(arguments) == 1
+    write_supply(tmp_path / "op.txt", np.linspace(0.0, 1e-12, 12), np.full(12, -7e-3))
+    assert lane_deck.main(arguments) == 1
+    (tmp_path / "op.txt").unlink()
+    assert lane_deck.main(arguments) == 1
+
+
+def test_lane_without_decoupling_fails(arguments, tmp_path):
+    text = re.sub(r"(?s)\.subckt decap .*?\.ends\n", "", KIT_SP + CALIBRATION_CELLS)
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(ValueError, match="decap"):
+        lane_deck.write(arguments, tmp_path / "out")

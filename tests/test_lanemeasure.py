@@ -357,13 +357,14 @@ def test_cli_reports_every_figure(tmp_path, capsys):
         "bit_errors", "bits_checked", "symbol_errors", "outer_swing_vppd", "eye_width_ui",
         "eye_lower_height_v", "eye_middle_height_v", "eye_upper_height_v",
         "eye_lower_width_ui", "eye_middle_width_ui", "eye_upper_width_ui",
-        "rlm_pct", "latency_ps", "energy_slice_pj_per_bit", "cal_idle_uw", "energy_pj_per_bit"]
+        "rlm_pct", "latency_ps", "energy_slice_pj_per_bit", "supply_checked_ma", "cal_idle_uw", "energy_pj_per_bit"]
     assert figures["bit_errors"] == 0 and figures["bits_checked"] == 254
     assert figures["outer_swing_vppd"] == pytest.approx(0.6, rel=1e-5)
     assert figures["eye_middle_width_ui"] == pytest.approx(1.0 - 0.5 * EDGE / UI, rel=1e-5)
     assert figures["latency_ps"] == pytest.approx(DELAY * 1e12, abs=1e-3)
     # 10 mA at 0.7 V is 7 mW over 32 Gb/s, and 0.64 mW more makes 7.64 mW
     assert figures["energy_slice_pj_per_bit"] == pytest.approx(7e-3 / 32e9 * 1e12, rel=1e-5)
+    assert figures["supply_checked_ma"] == pytest.approx(10.0, rel=1e-9)
     assert figures["cal_idle_uw"] == 640
     assert figures["energy_pj_per_bit"] == pytest.approx(7.64e-3 / 32e9 * 1e12, rel=1e-5)
 
@@ -538,3 +539,75 @@ def test_eye_plot(tmp_path):
     assert header[:8] == b"\x89PNG\r\n\x1a\n"
     width, height = struct.unpack(">II", header[16:24])
     assert (width, height) == (600, 400)
+
+
+# SUPPLY
+
+def test_mean_current_of_a_square_wave():
+    t = np.arange(0.0, 2e-9, 0.05e-12)
+    i = np.where((t // 62.5e-12) % 2 == 0, 10e-3, 30e-3)
+    # four whole periods, and a window that starts half way into a high half
+    assert lm.mean_current(t, i, 0.0, 0.5e-9) == pytest.approx(20e-3, rel=1e-3)
+    assert lm.mean_current(t, i, 31.25e-12, 93.75e-12) == pytest.approx(20e-3, rel=1e-3)
+    assert lm.mean_current(t, i, 0.0, 62.5e-12) == pytest.approx(10e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("t0, t1", [(0.5e-9, 0.5e-9), (0.6e-9, 0.5e-9), (-1e-12, 0.5e-9), (0.0, 3e-9)])
+def test_mean_current_rejects_bad_window(t0, t1):
+    t = np.linspace(0.0, 2e-9, 100)
+    with pytest.raises(ValueError):
+        lm.mean_current(t, np.ones_like(t), t0, t1)
+
+
+def rails_with_dips(run, vdd, inside, before):
+    """Rails at vdd, with a dip of inside (V) in the middle of the checked window and of before ahead of it."""
+    t = np.arange(run.t[0], run.t[-1], 1e-12)
+    t0 = run.t_first + run.checked[0] * UI + DELAY
+    middle = t0 + 0.5 * (run.checked[1] - run.checked[0]) * UI
+    v = np.full_like(t, vdd)
+    v -= inside * np.exp(-((t - middle) / 20e-12) ** 2)
+    v -= before * np.exp(-((t - (t0 - 200e-12)) / 20e-12) ** 2)
+    return t, v
+
+
+def test_droop_counts_only_the_checked_window():
+    runs = [run_of(16, 48), run_of(48, 79)]
+    runs[0].rails = rails_with_dips(runs[0], 0.7, 0.012, 0.050)
+    runs[1].rails = rails_with_dips(runs[1], 0.7, 0.020, 0.0)
+    assert lm.supply_droop(runs, 0.7, UI, DELAY) == pytest.approx(0.020, abs=2e-5)
+    # a rise above the bench supply is not a dip, but a lower bench supply is
+    runs[1].rails = (runs[1].t, np.full(runs[1].t.size, 0.71))
+    assert lm.supply_droop(runs, 0.7, UI, DELAY) == pytest.approx(0.012, abs=2e-5)
+    assert lm.supply_droop(runs, 0.73, UI, DELAY) == pytest.approx(0.042, abs=2e-5)
+
+
+def test_droop_without_rails_fails():
+    runs = [run_of(16, 48)]
+    with pytest.raises(ValueError):
+        lm.supply_droop(runs, 0.7, UI, DELAY)
+    runs[0].rails = (runs[0].t[:20], np.full(20, 0.7))
+    with pytest.raises(ValueError):
+        lm.supply_droop(runs, 0.7, UI, DELAY)
+
+
+def test_cli_reports_the_droop(tmp_path, capsys):
+    run = write_run(tmp_path / "run0")
+    t = np.linspace(0.0, 1e-8, 4000)
+    t0 = T_FIRST + CHECKED[0] * UI + DELAY
+    v = 0.7 - 0.015 * np.exp(-((t - (t0 + 3e-9)) / 30e-12) ** 2)
+    write_wrdata(run / "rails.txt", t, v)
+    status, figures, _ = run_cli(["--run", str(run), "--vdd", "0.7", "--rails"], capsys)
+
+    assert status == 0
+    assert figures["supply_droop_mv"] == pytest.approx(15.0, abs=0.05)
+    assert figures["supply_checked_ma"] == pytest.approx(10.0, rel=1e-9)
+
+
+def test_droop_without_rails_file_or_supply_voltage_fails(tmp_path, capsys):
+    run = write_run(tmp_path / "run0")
+    assert_cli_fails(["--run", str(run), "--vdd", "0.7", "--rails"], capsys)
+    (run / "rails.txt").write_text("0 0.7\n1e-9 0.7\n")
+    assert_cli_fails(["--run", str(run), "--vdd", "0.7", "--rails"], capsys)
+    (run / "rails.txt").write_text("".join(f"{k * 1e-11} 0.7x\n" for k in range(1000)))
+    assert_cli_fails(["--run", str(run), "--vdd", "0.7", "--rails"], capsys)
+    assert_cli_fails(["--run", str(run), "--rails"], capsys)
