@@ -38,8 +38,8 @@ CMP_TRIM = 16                  # no added offset
 OP_OPTIONS = ".options noopiter gminsteps=0"
 
 # Package and bump model of each supply rail, flip-chip: package planes, vias and ball
-# in series with the slice's share of bumps. With the slice's 300 pF of decoupling the
-# loop (both rails, 0.6 nH) resonates near 400 MHz, and sqrt(L/C) is 1.4 ohm.
+# in series with the slice's share of bumps. With the slice's 1.2 nF of decoupling the
+# loop (both rails, 0.6 nH) resonates near 190 MHz, and sqrt(L/C) is 0.71 ohm.
 RAIL_OHM = 0.05
 RAIL_HENRY = 0.3e-9
 START_STEP = 25e-12            # points of the lead-in load

@@ -9,14 +9,27 @@ Each rail (VDD and VSS) reaches the bench supply through a series R and L, which
 | element | value | note |
 |---|---|---|
 | package and bumps, each rail | 50 mohm, 0.3 nH | 0.1 ohm and 0.6 nH around the loop |
-| decoupling, undamped (`decap`) | 100 pF | 520k fins of nmos and 520k of pmos gate capacitors, straight across the rails |
-| decoupling, damped (`decap`) | 200 pF behind 1.4 ohm | 2.08M fins of nmos gate capacitors, the resistor with rscale |
+| decoupling, undamped (`decap`) | 400 pF | 2.08M fins of nmos and 2.08M of pmos gate capacitors, straight across the rails |
+| decoupling, damped (`decap`) | 800 pF behind 0.71 ohm | 8.32M fins of nmos gate capacitors, the resistor with rscale |
 
-The `decap` cell is a leaf cell of three FinFETs, instanced once in the slice. A fin of LVT gate in inversion gives 0.067 fF in the model at tt (nmos and pmos alike), and its gate and drain-to-gate fin loads add 0.029 fF, so a fin gives about 0.096 fF. An AC run of the cell alone at tt_25c gave 299 pF at 10 MHz and 0.10 ohm at 16 GHz.
+The `decap` cell is a leaf cell of three FinFETs, instanced once in the slice. A fin of LVT gate in inversion gives 0.067 fF in the model at tt (nmos and pmos alike), and its gate and drain-to-gate fin loads add 0.029 fF, so a fin gives about 0.096 fF. An AC run of the first cut of the cell (300 pF) alone at tt_25c gave 299 pF at 10 MHz and 0.10 ohm at 16 GHz.
 
-The cell holds 3.12M fins. At the ASAP7 fin pitch of 27 nm and gate pitch of 54 nm that is 4,550 um², a square of about 67 um, before well taps and the rail straps.
+The cell holds 12.5M fins. At the ASAP7 fin pitch of 27 nm and gate pitch of 54 nm that is 18,200 um², a square of about 135 um, before well taps and the rail straps.
 
-The damping resistor is sqrt(L/C) of the whole loop, sqrt(0.6 nH / 300 pF) = 1.4 ohm. We did not damp the whole bank, because the resistor would then be all that the slice sees at the data rate. With a third of the bank undamped the slice sees 0.10 ohm at 16 GHz and 0.20 ohm at 8 GHz. From the element values the impedance at the slice peaks at 3.45 ohm at 403 MHz. A larger damping resistor lowers that peak only a little (3.12 ohm at 2 ohm), and only more capacitance or less inductance lowers it much.
+The damping resistor is sqrt(L/C) of the whole loop, sqrt(0.6 nH / 1.2 nF) = 0.71 ohm. We did not damp the whole bank, because the resistor would then be all that the slice sees at the data rate. With a third of the bank undamped the slice sees 0.025 ohm at 16 GHz and 0.050 ohm at 8 GHz, and from the element values the impedance at the slice peaks at 1.51 ohm near 200 MHz.
+
+### Size of the decoupling
+
+The first cut held 300 pF (100 pF undamped, 200 pF behind 1.4 ohm, 4,550 um²), the top of the range that the plan named. Its impedance peaked at 3.45 ohm at 403 MHz, and a larger damping resistor lowered the peak only a little (3.12 ohm at 2 ohm). The slice's current moves with the pattern between about 11 and 23 mA, because the middle levels draw more than the outer ones, so that peak cost the worst eye at ss_100c nearly a tenth of a UI. We ran the lane at ss_100c with three sizes, each in its own worktree of commit ceaace3 with the ss codes of that commit's chain through LANE_CODES (schematic, `--at wirescale=1.0`, runs dec_ss):
+
+| decoupling | impedance peak | worst eye | worst eye, 48 % duty and 3 ps skew | supply_droop_mv |
+|---|---|---|---|---|
+| ideal supply (run main_lane_ss_a353192, chain's codes) | | 0.532 UI | | |
+| 300 pF, 1.4 ohm | 3.45 ohm, 403 MHz | 0.426 UI | 0.436 UI | 15.1 |
+| 1.2 nF, 0.71 ohm | 1.51 ohm, 203 MHz | 0.497 UI | 0.472 UI | 6.5 |
+| 2.4 nF, 0.5 ohm | 0.98 ohm, 144 MHz | 0.518 UI | 0.478 UI | 5.0 |
+
+The 300 pF cut misses the eye-width row. The slice keeps 1.2 nF, which meets it with 0.047 UI to spare and the impaired clocks with 0.022 UI, in 0.018 mm². Doubling it again gains 0.021 UI with clean clocks and 0.006 UI with impaired ones for another 0.018 mm².
 
 ## Start at the running mean
 
@@ -34,9 +47,9 @@ The load was added after the first run at ss_100c. Without it, with the inductor
 
 `supply_droop_mv` is the worst dip of the slice's VDD less its VSS below the bench supply over every run's checked symbols as they pass the far pad (the window of the energy figure). It includes the DC drop of the package, 1.9 mV at ss_100c. `supply_checked_ma` is the mean bench current over the same windows, which can be set beside `supply_mean_ma`.
 
-## Results
+## First results, 300 pF
 
-All runs are lane benches on the schematics, `--at wirescale=1.0`, in build/signoff/. At ss_100c the code chain stops in its driver step table on this design (below), so both ss benches ran the chain's calibrated ss codes from its calibration stage (zc_o 23, zc_m 21, bp_o 39, bn_o 32, bp_m 27, bn_m 46, c10 and c01 untrained at 16, ffe 6) through LANE_CODES, without the model. The tt bench ran the chain.
+These runs held the first cut of the decoupling (300 pF) on commit 3117ba6, before the pre-drivers, clock buffers and mux4 were resized for the device loads. All runs are lane benches on the schematics, `--at wirescale=1.0`, in build/signoff/. At ss_100c the code chain stopped in its driver step table on that commit (chain-step-table-window.md), so both ss benches ran the chain's calibrated ss codes from its calibration stage (zc_o 23, zc_m 21, bp_o 39, bn_o 32, bp_m 27, bn_m 46, c10 and c01 untrained at 16, ffe 6) through LANE_CODES, without the model. The tt bench ran the chain.
 
 | figure | ss_100c, ideal supply (C_base_ss_codes) | ss_100c, supply model (C_supply_ss) | tt_25c, supply model (C_supply_tt) |
 |---|---|---|---|
