@@ -6,10 +6,11 @@ import driver_dc
 import lane_deck
 
 UI_PS = 62.5
-STEP_AT_PS = (30.0, 160.0)       # 0 -> 3, then 3 -> 0
 # With the device loads the pad crosses half swing about 90 ps after its decode line at
-# ss, so the run goes on 220 ps after the fall for the model's settled stretch.
-STEP_END_PS = 380.0
+# ss and over 110 ps with every wire load doubled, so each level is held 260 ps and the
+# run goes on 230 ps after the fall for the model's settled stretch.
+STEP_AT_PS = (30.0, 290.0)       # 0 -> 3, then 3 -> 0
+STEP_END_PS = 520.0
 NOMINAL = 16
 TRIM_FFE = 6
 # Trim codes simulated: each single-bit change from 16 and both ends. The others follow by
