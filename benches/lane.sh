@@ -104,19 +104,22 @@ simulate_twice() {
     fi
 
     # Gear's rule can lose its step on a clock edge at the 2.25 ps ceiling under both
-    # solvers (ff_0c with the supply network), and a 2 ps ceiling takes such a run through.
-    again=()
-    for folder in "$@"; do
-        if ! finished "$folder" && grep -q 'timestep too small' "$folder/lane.log"; then
-            mv "$folder/lane.log" "$folder/lane_default.log"
-            sed -E '/^\.tran [^ ]+ [^ ]+ 0 [0-9.]+p$/s/ [0-9.]+p$/ 2p/' "$folder/lane.sp" > "$folder/lane_step2.sp"
-            again+=("$folder")
+    # solvers (ff_0c with the supply network), and a lower ceiling takes such a run through.
+    local ceiling
+    for ceiling in 2 1.5; do
+        again=()
+        for folder in "$@"; do
+            if ! finished "$folder" && grep -qi 'timestep too small' "$folder/lane.log"; then
+                mv "$folder/lane.log" "$folder/lane_lost_step.log"
+                sed -E "/^\\.tran [^ ]+ [^ ]+ 0 [0-9.]+p\$/s/ [0-9.]+p\$/ ${ceiling}p/" "$folder/lane.sp" > "$folder/lane_ceiling.sp"
+                again+=("$folder")
+            fi
+        done
+        if [ ${#again[@]} -gt 0 ]; then
+            loud "${again[*]} lost the step and run again at a ${ceiling} ps ceiling"
+            simulate lane_ceiling.sp "${again[@]}"
         fi
     done
-    if [ ${#again[@]} -gt 0 ]; then
-        loud "${again[*]} lost the step at the lane's ceiling and run again at a 2 ps ceiling"
-        simulate lane_step2.sp "${again[@]}"
-    fi
 
     for folder in "$@"; do
         if ! finished "$folder"; then
