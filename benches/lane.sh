@@ -87,12 +87,13 @@ finished() {
 }
 
 # An operating point can fail under KLU where the default solver finds one, so a deck
-# that KLU did not finish runs once more without it.
+# that KLU did not finish runs once more without it, unless it lost its step in the
+# transient, which the default solver did not mend (ff_0c with the supply network).
 simulate_twice() {
     local folder again=()
     simulate lane.sp "$@"
     for folder in "$@"; do
-        if ! finished "$folder"; then
+        if ! finished "$folder" && ! grep -qi 'timestep too small' "$folder/lane.log"; then
             mv "$folder/lane.log" "$folder/lane_klu.log"
             sed -E -e '/^\.options? /s/ klu( |$)/ /' -e '/^\.options? *$/d' "$folder/lane.sp" > "$folder/lane_default.sp"
             again+=("$folder")
@@ -103,8 +104,8 @@ simulate_twice() {
         simulate lane_default.sp "${again[@]}"
     fi
 
-    # Gear's rule can lose its step on a clock edge at the 2.25 ps ceiling under both
-    # solvers (ff_0c with the supply network), and a lower ceiling takes such a run through.
+    # Gear's rule can lose its step at the 2.25 ps ceiling, and a lower ceiling takes such
+    # a run through.
     local ceiling
     for ceiling in 2 1.5; do
         again=()
