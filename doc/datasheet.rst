@@ -315,7 +315,8 @@ The slice:
    * - ck0, ck90, ck180, ck270
      - in
      - 1 each
-     - 4 GHz quadrature clocks
+     - 4 GHz quadrature clocks, each phase 48 % to 52 % duty and within 3 ps
+       of quadrature; 50 MHz or faster while the slice must hold its data
    * - ck2g, ck1g
      - out
      - 1 each
@@ -629,7 +630,7 @@ Codes
 
 The lane bench runs the codes that the logic found on the model at the same
 corner (``signoff sim signoff/kahlevel.toml lane``, nominal case, schematic block
-tables). The codes below are those of the CI run of commit 10980a0, from the lane
+tables). The codes below are those of the CI run of commit 4080b41, from the lane
 bench's chain at each corner.
 
 .. list-table::
@@ -643,15 +644,15 @@ bench's chain at each corner.
      - cmp_trim
    * - tt_25c
      - 16, 13
-     - 28, 33
-     - 34, 28
+     - 29, 32
+     - 35, 26
      - 12, 13
      - 15
    * - ss_100c
      - 23, 21
      - 39, 32
-     - 28, 46
-     - 11, 13
+     - 27, 46
+     - 10, 13
      - 15
    * - ff_0c
      - 10, 7
@@ -681,6 +682,38 @@ quadrature-biased Mach-Zehnder, P = (1 + sin(pi V / Vpi)) / 2, with V the far-pa
 differential voltage and Vpi = 0.908 V, twice the outer swing that the lane
 delivers at tt, so that the outer levels sit at +-pi/4.
 
+Supply
+------
+
+The slice takes one 0.7 V supply. It carries its own decoupling, a cell of FinFET
+gate capacitors of about 1.2 nF: 400 pF straight across the rails, for the edges,
+and 800 pF behind 0.71 ohm, which damps the resonance with the package. The cell
+holds 12.5 million fins, about 0.018 mm2 at the kit's fin and gate pitches before
+taps and straps. The lane bench feeds the slice through this package and bump model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - value
+   * - package and bumps, VDD and VSS each
+     - 50 mohm, 0.3 nH
+   * - decoupling in the slice, undamped
+     - 400 pF
+   * - decoupling in the slice, damped
+     - 800 pF behind 0.71 ohm
+   * - impedance at the slice, peak
+     - 1.51 ohm near 200 MHz
+   * - impedance at the slice, 8 GHz and 16 GHz
+     - 0.050 and 0.025 ohm
+
+The slice's current moves with the pattern between about 11 and 23 mA, because the
+middle levels draw more than the outer ones, and an SST driver's levels follow the
+supply. The droop at the slice and its cost to the eye are in the measured figures.
+A first cut with 300 pF of decoupling left the worst eye at ss_100c at 0.426 UI,
+against 0.497 UI with 1.2 nF and 0.532 UI from an ideal supply (lane bench runs
+named in ``doc/notes/lane-supply-network.md``, schematic).
+
 Simulation conditions
 ---------------------
 
@@ -694,9 +727,16 @@ of 0.017 fF a fin, a drain load of 0.005 fF a fin and a drain-to-gate load of
 scaled by the corner's cscale and by wirescale. The lane bench feeds the four clock phases through 100 ohm with
 20 ps edges and the PRBS7 words of the logic through kit flip-flops clocked by
 ck2g behind three kit buffers. Its far end is the project's channel model and the
-modulator's pads and 100 ohm termination. The 127 symbols are split into two
-runs from one shared operating point, each with its own warm-up, and integrated
-with Gear's rule at a 2.25 ps maximum step under KLU.
+modulator's pads and 100 ohm termination. The slice's VDD and VSS reach the
+bench supply through 50 mohm and 0.3 nH each, for the package and the slice's
+share of flip-chip bumps, and the slice carries its own decoupling (Supply). The
+127 symbols are split into two runs from one shared operating point, each with its
+own warm-up, and integrated with Gear's rule at a 2.25 ps maximum step under KLU
+(2 ps for a run that loses its step at 2.25 ps under both solvers). Each run
+starts with the package carrying the running slice's mean current, which a short
+deck of the same bench measures, and a bench load draws the difference until the
+first checked symbol reaches the driver, so the package's resonance is not rung
+by the start.
 
 The model (``doc/model.rst``) is built from block simulations at the same corner.
 ngspice's devices are silent in transient, so the model carries an assumed random
@@ -744,7 +784,7 @@ Measured figures
 ----------------
 
 The source column says whether a figure comes from the schematic (ngspice) or the
-model. Every figure comes from the CI run of commit 10980a0 (``.ci/run`` on a clean
+model. Every figure comes from the CI run of commit 4080b41 (``.ci/run`` on a clean
 clone, whose ``signoff run`` runs each bench at each corner). The lane figures come from its lane
 bench at the corner named (127 PRBS7 symbols, 254 bits, checked at the far pad). 254 bits prove
 no low error rate, they show that the lane carries the pattern. The other benches
@@ -767,99 +807,111 @@ and ``model``.
      - 0
      - lane, schematic
    * - worst eye width
-     - 0.621 UI
-     - 0.611 UI
-     - 0.638 UI
+     - 0.539 UI
+     - 0.498 UI
+     - 0.569 UI
      - 0.45 UI at ss
      - lane, schematic
    * - eye widths, lower, middle, upper
-     - 0.621, 0.690, 0.681 UI
-     - 0.611, 0.677, 0.660 UI
-     - 0.638, 0.685, 0.676 UI
+     - 0.539, 0.641, 0.622 UI
+     - 0.498, 0.611, 0.554 UI
+     - 0.569, 0.653, 0.647 UI
      - 
      - lane, schematic
    * - eye heights, lower, middle, upper
-     - 142, 118, 144 mV
-     - 127, 113, 131 mV
-     - 155, 124, 154 mV
+     - 140, 116, 140 mV
+     - 127, 108, 125 mV
+     - 150, 121, 147 mV
      - 
      - lane, schematic
    * - outer swing at the far pad
-     - 0.454 Vppd
-     - 0.431 Vppd
-     - 0.479 Vppd
+     - 0.461 Vppd
+     - 0.441 Vppd
+     - 0.481 Vppd
      - 0.36 Vppd at ss
      - lane, schematic
    * - electrical RLM at the far pad, trained codes
-     - 88.7%
-     - 90.2%
-     - 87.7%
+     - 89.0%
+     - 89.3%
+     - 87.6%
      - 
      - lane, schematic
    * - energy, slice with clock buffers, replica and comparator idle
-     - 0.305 pJ/bit
-     - 0.271 pJ/bit
-     - 0.358 pJ/bit
+     - 0.446 pJ/bit
+     - 0.414 pJ/bit
+     - 0.496 pJ/bit
      - 0.6 pJ/bit at tt
      - lane, schematic
    * - latency, word flip-flops to far pad
-     - 947 ps
-     - 987 ps
-     - 925 ps
+     - 1002 ps
+     - 1070 ps
+     - 960 ps
      - 
      - lane, schematic
    * - largest difference from the model, eye heights and widths
-     - 6.6%
-     - 4.0%
-     - 5.2%
+     - 6.7%
+     - 6.7%
+     - 8.3%
      - 20%
      - lane, schematic and model
    * - model Vpi over the outer swing at the far pad
-     - 2.00
+     - 1.97
      - 
      - 
      - 1.94 to 2.06 at tt
      - lane, schematic and model
    * - worst eye, every wire load doubled
      - 
-     - 0.581 UI
+     - not measured
      - 
      - 0.40 UI at ss (stretch)
      - lane, schematic
+   * - worst eye, every phase at 48 % duty, ck90 and ck270 3 ps late
+     - 
+     - 0.479 UI
+     - 
+     - 0.45 UI at ss (project row)
+     - lane, schematic
+   * - supply droop at the slice, checked symbols
+     - 6.9 mV
+     - 6.5 mV
+     - 7.0 mV
+     - 
+     - lane, schematic
    * - pad impedance, four levels and the end trim states of the nominal case and 8 seeds, every trim code of the nominal case and the worst seed
-     - 50.3 to 50.9 ohm
+     - 50.4 to 50.9 ohm
      - 50.6 to 51.5 ohm
      - 50.1 to 50.7 ohm
      - 45 to 55 ohm
      - driver, schematic
    * - pad impedance, four levels, nominal case
-     - 50.4 to 50.8 ohm
+     - 50.4 to 50.7 ohm
      - 50.7 to 51.3 ohm
      - 50.3 to 50.6 ohm
      - 
      - driver, schematic
    * - largest driver FET drop, nominal and seeds
      - 102 mV
-     - 114 mV
-     - 98 mV
+     - 115 mV
+     - 99 mV
      - 
      - driver, schematic
    * - middle-eye trim range, up and down, worst-impedance seed
-     - 70.6%, 75.4%
-     - 57.2%, 61.2%
-     - 85.7%, 91.4%
+     - 70.4%, 75.2%
+     - 57.9%, 61.9%
+     - 85.7%, 91.6%
      - 25% each
      - driver, schematic
    * - middle-eye move of one level alone, up and down, worst of nominal and 8 seeds
-     - 35.1%, 37.4%
-     - 28.6%, 30.6%
+     - 35.1%, 37.5%
+     - 28.4%, 30.5%
      - 42.5%, 45.4%
      - 25% each
      - driver, schematic
    * - electrical RLM at the linear trim codes, worst-impedance seed
-     - 99.66%
-     - 99.35%
-     - 98.95%
+     - 99.44%
+     - 99.49%
+     - 98.85%
      - 95% (stretch)
      - driver, schematic
    * - set impedance at zc = 31 and at zc = 0 (outer pull-up, fine codes at their ends)
@@ -869,10 +921,22 @@ and ``model``.
      - 
      - driver, schematic
    * - pre-driver edge at the unit gates (20-80%)
-     - 6.2 ps
-     - 8.8 ps
-     - 5.0 ps
-     - 10 ps at ss (budget)
+     - 6.1 ps
+     - 9.5 ps
+     - 4.5 ps
+     - 10 ps (project row)
+     - driver, schematic
+   * - level-dependent delay, outer against middle set gate nets
+     - 1.41 ps
+     - 1.52 ps
+     - 1.55 ps
+     - 2 ps (project row)
+     - driver, schematic
+   * - pull-up to pull-down gate skew of a unit
+     - 0.86 ps
+     - 0.97 ps
+     - 0.90 ps
+     - 1 ps (project row)
      - driver, schematic
    * - calibrated fine codes at a range end, nominal and 8 seeds
      - 0
@@ -887,27 +951,33 @@ and ``model``.
      - 0
      - serializer, schematic
    * - worst retiming setup and hold margin
-     - 63.9, 56.0 ps
-     - 66.4, 55.6 ps
-     - 63.3, 41.6 ps
+     - 66.9, 54.3 ps
+     - 68.0, 50.9 ps
+     - 66.0, 40.1 ps
      - 15 ps each
      - serializer, schematic
    * - serializer deterministic jitter, peak to peak
-     - 1.6 ps
-     - 0.9 ps
-     - 1.1 ps
+     - 2.3 ps
+     - 2.7 ps
+     - 2.0 ps
      - 
      - serializer, schematic
    * - decode MSB to LSB skew
-     - 1.3 ps
-     - 0.35 ps
-     - 0.87 ps
+     - 2.14 ps
+     - 2.31 ps
+     - 1.80 ps
      - 2 ps (budget)
      - serializer, schematic
+   * - mux4 rising against falling output, mean offset
+     - -2.06 ps
+     - -2.09 ps
+     - -1.77 ps
+     - 
+     - serializer, schematic
    * - settling after a code or cal_sel step
-     - 4.0 ns
-     - 6.7 ns
-     - 3.4 ns
+     - 4.6 ns
+     - 7.6 ns
+     - 3.5 ns
      - 16 ns (CAL_WAIT)
      - calibration, schematic
    * - replica current with cal_sel = 0
@@ -917,10 +987,16 @@ and ``model``.
      - 100 uA
      - calibration, schematic
    * - comparator offset and trim step at VDD/2
-     - 0.125, 1.70 mV
-     - 0.375, 2.04 mV
-     - 0.375, 1.48 mV
+     - 0.125, 1.09 mV
+     - 0.125, 1.26 mV
+     - 0.125, 0.99 mV
      - 
+     - calibration, schematic
+   * - comparator 1 mV decision at the lowest common mode with zq in place
+     - 0.14 ns at 0.29 V
+     - 0.19 ns at 0.27 V
+     - 0.10 ns at 0.31 V
+     - 0.9 ns (project row)
      - calibration, schematic
    * - nearest search crossing to a range end
      - 13.1 codes
@@ -935,15 +1011,15 @@ and ``model``.
      - 0
      - calibration, schematic
    * - optical RLM after training, worst of nominal and 8 seeds
-     - 98.68%
-     - 98.78%
-     - 99.16%
+     - 99.47%
+     - 99.04%
+     - 98.66%
      - 95%
      - model
    * - optical RLM of the IBIS-AMI model, nominal
-     - 99.34%
-     - 99.44%
-     - 99.18%
+     - 99.50%
+     - 99.14%
+     - 98.81%
      - 
      - model (pyibis-ami)
 
@@ -957,7 +1033,7 @@ worst-impedance seed (seed 5 at tt_25c and ss_100c, seed 3 at ff_0c). In the sam
 ran its 29 cases with no failure, and the reset test found no unknown output
 (Reset, Logic benches).
 
-The far-pad eyes below come from the lane bench of the CI run of commit c491aed
+The far-pad eyes below come from the lane bench of the CI run of commit 4080b41
 (schematic), as the bench writes them at each corner. ``make lane`` writes the one
 at tt_25c.
 
@@ -1048,6 +1124,11 @@ The figures below are those of the flow bench in the CI run of commit 10980a0
 Beyond the locked corners
 -------------------------
 
+The runs of this section predate the per-fin device loads, the pre-drivers, clock
+buffers and mux4 sized for them and the supply network, and have not been repeated
+on the present design, except where a sentence says so. The lane with impaired
+clocks at ss_100c is in the measured figures above.
+
 The block benches were also run at the crossings that the specification's ranges
 allow (ss at 0 °C, ff at 100 °C and 0.665 V, the passives at -15 % with ss and
 +15 % with ff, and skewed clocks at ss), outside CI, by ``make crossed`` (serializer,
@@ -1060,8 +1141,10 @@ worst eye at 0.602 and 0.630 UI.
 With every wire load doubled the lane carries PRBS7 without error at the three
 corners, with its worst eye at 0.554 UI (tt), 0.576 UI (ss) and 0.588 UI (ff), and
 every serializer retiming stage keeps at least 55 ps (``make wires``, lane and
-serializer benches, schematic, made with the lane decks' earlier 1 Gohm node shunt;
-the CI run above gives 0.582 UI at ss on the present decks). At three times the estimate
+serializer benches, schematic, made with the lane decks' earlier 1 Gohm node shunt).
+With the device loads, which scale with wirescale, the lane's code chain no longer
+completes at ss with wires doubled (signoff/pending), while the serializer bench
+holds every row there (``doc/notes/mux4-device-loads.md``). At three times the estimate
 the serializer fails at ss (``doc/wire_study.rst``, ``make wire-scan``).
 
 .. image:: plots/wire_margin.png
@@ -1077,21 +1160,26 @@ Limitations
 
 - Every transistor figure is pre-layout: schematics with estimated wire loads, and
   no extracted parasitics. Only the logic is placed and routed, by the flow bench.
-  The lane carries PRBS7 at twice the wire-load estimate and the serializer fails
-  at three times (``doc/wire_study.rst``).
-- The quarter-rate phases need a duty cycle close to 50 %. A window of the mux4
-  opens on one phase's rising edge and closes on the previous phase's falling
-  edge, so each 1 % of duty error moves rising outputs against falling ones by
-  about 2.5 ps. At 48 % and 52 % the decode's MSB to LSB skew reached
-  5.1 and 5.4 ps at ss_100c, against the 2 ps that the eye-width budget holds for
-  it (serializer bench, schematic, ``make crossed``). The serializer's rows were
-  met in both runs.
-- At ss and 0 °C, outside the three corners of CI, the comparator takes 1.61 ns to
-  decide 1 mV at 0.17 V of common mode, against the 1 ns for which the logic holds
-  cmp_ck high, so the calibration bench stops there and its rows are not judged.
-  Every comparison that calibration makes sits at 0.3 V of common mode or above
-  and decides in under 0.2 ns at that crossing. A PMOS or complementary input pair
-  would serve the lower common mode.
+  Before the per-fin device loads the lane carried PRBS7 at twice the wire-load
+  estimate and the serializer failed at three times (``doc/wire_study.rst``). With
+  them the serializer holds every row at twice the estimate, but the lane's code
+  chain does not complete there (its transition-delay table is too short), so the
+  lane is not measured with wires doubled.
+- The comparator decides 1 mV in 0.26 ns at ss and 0 °C at the lowest common mode
+  that calibration presents with zq in place (0.27 V), and the high window check
+  with zq shorted (0.15 V, -0.30 V of input) in 0.34 ns, against the one ck1g
+  cycle (1 ns) from the rise of cmp_ck to the sample of cmp_out (calibration bench
+  at ``--at temp=0``, schematic, before the clock buffers and the mux4 were
+  resized, which the calibration blocks do not use). A common mode near 0.17 V
+  with a small input, which no comparison presents, did not decide within 0.8 ns
+  even at tt_25c, and would need a PMOS or complementary input pair.
+- The decode's MSB to LSB skew is 1.8 to 2.3 ps at the three corners (serializer
+  bench), about the 2 ps that the eye-width budget gives it, since the mux4 was
+  sized for the device loads with its windows overlapping by about 2 ps. The lane's
+  eye rows hold with it.
+- The package model and the decoupling are in the lane bench only. The driver and
+  serializer benches run from an ideal supply, and the model knows nothing of the
+  supply.
 - A driver FET drops up to 114 mV at ss_100c (worst of the nominal case and the
   mismatch seeds, driver bench), somewhat above the 0.1 V that the ballast
   resistors were sized for. The impedance rows are met at every level and trim

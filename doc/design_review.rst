@@ -403,10 +403,10 @@ DR40. No limit was eased, and the per-level trim rows were added to the lock.
        and every seed and all 64 on the nominal case and the worst seed. One
        level alone moves the middle eye by at least +28.6 % and -30.6 % at
        ss_100c in the CI run of commit 10980a0. With the wider legs, training on
-       trim groups wired in reverse bit order still reaches 96 to 98 % RLM, so
-       the trained RLM row no longer catches that planted fault. It stays listed
-       as a miss in signoff/pending, and the same patch is held to
-       trim_level_down, which it fails at every corner.
+       trim groups wired in reverse bit order reaches 95 to 98 % RLM, so the
+       trained RLM row catches that planted fault only at ss_100c (94.7 % in the
+       CI run of commit 4080b41, with the device loads), and the same patch is
+       held to trim_level_down, which it fails at every corner.
      - Driver bench at three corners (rows trim_level_up and trim_level_down),
        planted fault trim_bit_order_level.
    * - DR25
@@ -417,12 +417,17 @@ DR40. No limit was eased, and the per-level trim rows were added to the lock.
        falls from 0.609 to 0.467 UI (0.463 UI at 52 %), and the model's error
        reaches 35 %.
      - erodes eye_width to its limit
-     - Not mended yet; open in signoff/pending. Each window is to be built from
-       rising edges only, or duty and quadrature corrected ahead of the clock
-       buffers, and the port table is to state the clock limits. The datasheet
-       lists the duty-cycle sensitivity among its limitations.
-     - Lane at ss_100c in CI with 48 % and 52 % duty and 3 ps of skew, as
-       project rows.
+     - Mended. Window k of the mux4 is phase k high and phase k+1 low, both
+       through equal splitters of two stages, so it opens and closes on rising
+       edges. At ss_100c with 48 % and 52 % duty and 3 ps of skew the rise
+       against fall offset of the mux4 outputs moved from 7.15 and -3.83 ps to
+       0.00 and 0.07 ps (serializer bench, schematic,
+       serializer-duty-independent-windows.md). The port table states the clock
+       limits.
+     - Lane at ss_100c in CI with 48 % duty and 3 ps of skew (project rows
+       prbs_errors_clock_impaired and eye_width_clock_impaired, and a stretch row
+       at 0.55 UI); the 52 % case and the other corners by ``make
+       lane-impaired``.
    * - DR26
      - In each pre-driver the half that drives the PMOS gates lags the half that
        drives the NMOS gates by 2.6 to 5.9 ps at ss, though their loads differ 1.5
@@ -431,13 +436,15 @@ DR40. No limit was eased, and the per-level trim rows were added to the lock.
        outer set conducts from both rails for about 6 ps on each falling edge. No
        bench measures a delay inside the driver side.
      - erodes eye width and energy
-     - Not mended yet; open in signoff/pending. The model now carries the delay
-       of each transition through the decodes and driver sides (DR35), which puts
-       the late steps into its eyes but does not shorten them. The edge deck is to
-       measure delay and edge on all twelve gate nets, with rows for
-       level-dependent delay and P/N skew, and each half is to be sized for its
-       own load.
-     - Driver edge deck at three corners.
+     - Mended. Each decode line has its own pre-driver cell, each half sized for
+       the gate net that it drives, and the four halves that drove nothing are
+       gone. In the CI run of commit 9410c78 the level-dependent delay was 1.41,
+       1.52 and 1.55 ps, the unit's pull-up to pull-down gate skew 0.86, 0.97
+       and 0.90 ps and the slowest gate-net edge 6.1, 9.5 and 4.5 ps at tt_25c,
+       ss_100c and ff_0c (driver bench, schematic, with the device loads of
+       DR27). Only the default tap code is timed.
+     - Driver edge deck at three corners (project rows level_delay, gate_skew and
+       predriver_edge).
    * - DR27
      - Every net carries one 0.15 fF, also the pre-driver outputs of 610 fins and
        the gate nets of 1,800 fins. The kit's extracted cells give about 0.017 fF
@@ -446,11 +453,14 @@ DR40. No limit was eased, and the per-level trim rows were added to the lock.
        energy rises by about 10 %. The wire-doubling study scales only the flat
        loads.
      - pre-layout figures optimistic
-     - Not mended yet; open in signoff/pending. Every device is to carry a gate
-       and drain load per fin from the kit's extracted cells, scaled by cscale and
-       wirescale, and the datasheet's sentence about junctions is to be
-       corrected.
-     - Driver edge deck and lane at three corners.
+     - Mended. Every FinFET carries 0.017 fF a fin from gate to body, 0.005 fF
+       a fin from drain to body and 0.012 fF a fin from drain to gate, scaled by
+       cscale and wirescale (device-loads.md). With them the old pre-driver's
+       edge at ss was 16.9 ps, and the clock buffers, dividers, mux4 and
+       pre-drivers were sized again. The energy at tt went from 0.305 to about
+       0.42 pJ/bit.
+     - Every bench, through the cells' netlists; tests/test_device_loads.py
+       checks every device of every cell.
    * - DR28
      - Training ignored mon_valid for a fixed 8 cycles after each change and had
        no handshake. With a monitor that drops valid 8 or more cycles late it
@@ -535,10 +545,13 @@ DR40. No limit was eased, and the per-level trim rows were added to the lock.
        within a UI at tt (86 mA at ff), and an SST driver's levels follow VDD one
        to one.
      - figures without supply noise
-     - Not mended yet; open in signoff/pending. A package and bump model with
-       on-die decoupling is to be part of the slice in every lane deck, with the
-       supply droop and its eye cost as figures.
-     - Lane at three corners with the supply model.
+     - Mended in the lane. Each rail reaches the bench supply through 50 mohm
+       and 0.3 nH, and the slice carries 1.2 nF of FinFET decoupling (400 pF
+       direct, 800 pF behind 0.71 ohm, about 0.018 mm2). A first cut of 300 pF
+       cost the worst eye at ss almost 0.11 UI; 1.2 nF costs about 0.035 UI, with
+       6.5 to 6.9 mV of droop (lane-supply-network.md). The driver and
+       serializer benches still run from an ideal supply.
+     - Lane at three corners, supply_droop_mv printed.
    * - DR35
      - The model's mismatch seeds carried only the replica and comparator, never
        the driver's levels, so the worst seed of rlm_trained was the nominal
@@ -598,11 +611,14 @@ DR40. No limit was eased, and the per-level trim rows were added to the lock.
        driver tables and the serializer's DJ run take merged legs and a cheaper
        start. CI is to carry one impaired-clock lane and the pre-cursor and NRZ
        lanes at ss only, with the rest as make targets.
-     - CI time printed by ``.ci/run``. The CI run of commit 10980a0 took
-       37 min 38 s of wall time and 252.7 CPU minutes on 8 cores, against
-       61 min 49 s and 229.0 for commit c491aed, and it carries the trim states
-       of every seed and a sixth planted fault. The CPU time of each run grows
-       by a third to a half when all 8 cores are busy.
+     - CI time printed by ``.ci/run``. The CI run of commit 4080b41 took
+       47 min 27 s of wall time and 262.9 CPU minutes on 8 cores, against 37 min 38 s
+       and 252.7 for commit 10980a0. It carries five lanes (the impaired-clock
+       lane added), each with a mean deck for the supply network, and the
+       per-fin device loads; the lane's transistor runs cost 3.3 to 3.9
+       CPU-seconds a bit, 72 % of it in the kit's FinFET model (lane-profile.md).
+       The CPU time of each run grows by a third to a half when all 8 cores are
+       busy.
    * - DR39
      - With a synchronous reset on control state, a reset test that samples
        during reset before any clock edge reads every registered output unknown
@@ -618,11 +634,12 @@ DR40. No limit was eased, and the per-level trim rows were added to the lock.
        250 pF the network rings at 0.3 to 1.6 GHz for 2 to 40 ns, through every
        checked symbol of a 4 ns run, and costs the outer eyes 4 to 7 %.
      - biases every lane eye and the droop figure
-     - Not mended yet; open in signoff/pending, with the supply model of DR34.
-       Each run is to start with the inductor current and the decoupling voltage
-       at their running means, the decoupling is to carry a series resistance
-       near the network's characteristic impedance, and the droop is to be
-       reported after the ring has decayed.
+     - Mended. A short deck of the lane bench measures the running slice's mean
+       current, each run starts with the package at that current and a bench
+       load draws the difference until the first checked symbol reaches the
+       driver, and two thirds of the decoupling sit behind sqrt(L/C). The droop
+       is taken over the checked symbols only. The mean deck adds about a fifth
+       to a lane's CPU time.
      - Lane at three corners with the supply model.
 
 The reviewer of the changed plan found these sound: the rising-edge windows at ss

@@ -40,7 +40,7 @@ and checks that each planted fault fails its row. Only a last line of
 met or not built yet.
 
 Every row of the specification's limits at every corner, from the CI run of
-commit 10980a0 (`.ci/run` on a clean clone, its `spec/values.csv` written out by
+commit 4080b41 (`.ci/run` on a clean clone, its `spec/values.csv` written out by
 `python3 doc/signoff_table.py`). Values are in the row's unit. rlm_trained comes
 from the model, model_agreement compares the model with the transistors, the logic
 rows come from Verilator and Icarus, the flow rows from the kit's OpenROAD flow
@@ -55,17 +55,17 @@ tt_25c.
 | prbs_bits_typical | at least 254 | 254 |  |  |
 | prbs_errors | at most 0 | 0 | 0 | 0 |
 | prbs_bits | at least 254 | 254 | 254 | 254 |
-| outer_swing | at least 0.36 Vppd |  | 0.4312 |  |
-| eye_width | at least 0.45 UI |  | 0.6108 |  |
-| energy | at most 0.6 pJ/bit | 0.3054 |  |  |
-| model_agreement | at most 20 % | 6.565 | 3.957 | 5.208 |
-| impedance_low | at least 45 Ohm | 50.33 | 50.61 | 50.09 |
-| impedance_high | at most 55 Ohm | 50.87 | 51.46 | 50.71 |
-| trim_range_up | at least 25 % | 70.57 | 57.24 | 85.71 |
-| trim_range_down | at least 25 % | 75.37 | 61.16 | 91.4 |
-| trim_level_up | at least 25 % | 35.08 | 28.6 | 42.51 |
-| trim_level_down | at least 25 % | 37.44 | 30.58 | 45.36 |
-| rlm_trained | at least 95 % | 98.68 | 98.78 | 99.16 |
+| outer_swing | at least 0.36 Vppd |  | 0.4407 |  |
+| eye_width | at least 0.45 UI |  | 0.4982 |  |
+| energy | at most 0.6 pJ/bit | 0.4463 |  |  |
+| model_agreement | at most 20 % | 6.663 | 6.742 | 8.32 |
+| impedance_low | at least 45 Ohm | 50.35 | 50.65 | 50.12 |
+| impedance_high | at most 55 Ohm | 50.87 | 51.5 | 50.72 |
+| trim_range_up | at least 25 % | 70.4 | 57.88 | 85.73 |
+| trim_range_down | at least 25 % | 75.23 | 61.88 | 91.6 |
+| trim_level_up | at least 25 % | 35.07 | 28.42 | 42.45 |
+| trim_level_down | at least 25 % | 37.5 | 30.48 | 45.36 |
+| rlm_trained | at least 95 % | 99.47 | 99.04 | 98.66 |
 | driver_seeds | at least 8 | 8 | 8 | 8 |
 | driver_sigma | at least 15 mV | 15 | 15 | 15 |
 | model_seeds | at least 8 | 8 | 8 | 8 |
@@ -82,22 +82,23 @@ tt_25c.
 | flow_setup_fast | at least 0 ns | 0.1227 |  |  |
 | flow_hold_fast | at least 0 ns | 0.01721 |  |  |
 | flow_violations | at most 0 | 0 |  |  |
-| eye_width_wires_doubled (wirescale 2.0) | at least 0.4 UI (stretch) |  | 0.5811 |  |
-| rlm_linear | at least 95 % (stretch) | 99.66 | 99.35 | 98.95 |
+| eye_width_wires_doubled (wirescale 2.0) | at least 0.4 UI (stretch) |  | not measured |  |
+| rlm_linear | at least 95 % (stretch) | 99.44 | 99.49 | 98.85 |
 
-That run ended in SIGNOFF OPEN, which is not signed off: all 43 items of the
-specification passed, and five of the six planted faults were caught. The sixth,
-trim_bit_order, no longer fails the trained RLM row since the middle set's trim
-legs were widened, and `signoff/pending` lists it as a miss beside the open items
-that have no row, the CI time among them. Beside it, `make test` passed its 709
-tests and the model core's 419 checks. The run took 37 min 38 s of wall time and
-252.7 CPU minutes on 8 cores, over both the 30 minutes that CI aims at and the 150
-CPU minutes of its budget (design review DR38).
+That run ended in SIGNOFF PASS: all 50 items of the specification and the
+project's rows passed, and all six planted faults were caught (trim_bit_order
+fails the trained RLM row at ss_100c alone). The stretch row with every wire load
+doubled was not measured, because the lane's code chain stops there, and
+`signoff/pending` lists it beside the open items that have no row, the CI time
+among them. Beside it, `make test` passed its 811 tests and the model core's 419
+checks. The run took 47 min 27 s of wall time and 262.9 CPU minutes on 8 cores,
+over both the 30 minutes that CI aims at and the 150 CPU minutes of its budget
+(design review DR38).
 
 ## Results
 
 The figures below come from the same CI run (`signoff run
-signoff/kahlevel.toml` on commit 10980a0), bench by bench at the corner given. The
+signoff/kahlevel.toml` on commit 4080b41), bench by bench at the corner given. The
 source is the schematic (ngspice, the slice has no layout) unless the model or the
 flow is named. The lane runs the codes that the logic found on the model at the
 same corner.
@@ -105,23 +106,27 @@ same corner.
 | figure | tt_25c | ss_100c | ff_0c | limit | run, source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, far pad | 0 of 254 | 0 of 254 | 0 of 254 | 0 | lane |
-| worst eye width | 0.621 UI | 0.611 UI | 0.638 UI | 0.45 UI at ss | lane |
-| eye heights, lower / middle / upper | 142 / 118 / 144 mV | 127 / 113 / 131 mV | 155 / 124 / 154 mV |  | lane |
-| outer swing, far pad | 0.454 Vppd | 0.431 Vppd | 0.479 Vppd | 0.36 Vppd at ss | lane |
-| energy, slice with clock buffers, replica and comparator idle | 0.305 pJ/bit | 0.271 pJ/bit | 0.358 pJ/bit | 0.6 pJ/bit at tt | lane |
-| largest difference from the model, eye heights and widths | 6.6% | 4.0% | 5.2% | 20% | lane, schematic and model |
-| worst eye with every wire load doubled |  | 0.581 UI |  | 0.40 UI at ss (stretch) | lane |
-| calibrated codes zc_o, zc_m / bp_o, bn_o / bp_m, bn_m | 16, 13 / 28, 33 / 34, 28 | 23, 21 / 39, 32 / 28, 46 | 10, 7 / 30, 27 / 36, 21 |  | lane, model and logic |
-| trained codes c10, c01 | 12, 13 | 11, 13 | 13, 13 |  | lane, model and logic |
-| pad impedance, every level and trim state run (nominal and 8 mismatch seeds) | 50.3 to 50.9 ohm | 50.6 to 51.5 ohm | 50.1 to 50.7 ohm | 45 to 55 ohm | driver |
-| middle-eye trim range, up / down, worst-impedance seed | 70.6% / 75.4% | 57.2% / 61.2% | 85.7% / 91.4% | 25% each | driver |
-| one middle level alone, up / down, worst of nominal and 8 seeds | 35.1% / 37.4% | 28.6% / 30.6% | 42.5% / 45.4% | 25% each | driver |
-| pre-driver edge at the unit gates | 6.2 ps | 8.8 ps | 5.0 ps | 10 ps at ss (budget) | driver |
-| worst retiming setup / hold margin | 63.9 / 56.0 ps | 66.4 / 55.6 ps | 63.3 / 41.6 ps | 15 ps each | serializer |
-| decode MSB to LSB skew | 1.29 ps | 0.35 ps | 0.87 ps | 2 ps (budget) | serializer |
-| calibration settling after a step | 4.0 ns | 6.7 ns | 3.4 ns | 16 ns (CAL_WAIT) | calibration |
+| worst eye width | 0.539 UI | 0.498 UI | 0.569 UI | 0.45 UI at ss | lane |
+| eye heights, lower / middle / upper | 140 / 116 / 140 mV | 127 / 108 / 125 mV | 150 / 121 / 147 mV |  | lane |
+| outer swing, far pad | 0.461 Vppd | 0.441 Vppd | 0.481 Vppd | 0.36 Vppd at ss | lane |
+| energy, slice with clock buffers, replica and comparator idle | 0.446 pJ/bit | 0.414 pJ/bit | 0.496 pJ/bit | 0.6 pJ/bit at tt | lane |
+| largest difference from the model, eye heights and widths | 6.7% | 6.7% | 8.3% | 20% | lane, schematic and model |
+| worst eye with every wire load doubled |  | not measured |  | 0.40 UI at ss (stretch) | lane |
+| worst eye, every phase at 48 % duty, ck90 and ck270 3 ps late |  | 0.479 UI |  | 0.45 UI at ss (project row) | lane |
+| supply droop at the slice | 6.9 mV | 6.5 mV | 7.0 mV |  | lane |
+| calibrated codes zc_o, zc_m / bp_o, bn_o / bp_m, bn_m | 16, 13 / 29, 32 / 35, 26 | 23, 21 / 39, 32 / 27, 46 | 10, 7 / 30, 27 / 36, 21 |  | lane, model and logic |
+| trained codes c10, c01 | 12, 13 | 10, 13 | 13, 13 |  | lane, model and logic |
+| pad impedance, every level and trim state run (nominal and 8 mismatch seeds) | 50.4 to 50.9 ohm | 50.6 to 51.5 ohm | 50.1 to 50.7 ohm | 45 to 55 ohm | driver |
+| middle-eye trim range, up / down, worst-impedance seed | 70.4% / 75.2% | 57.9% / 61.9% | 85.7% / 91.6% | 25% each | driver |
+| one middle level alone, up / down, worst of nominal and 8 seeds | 35.1% / 37.5% | 28.4% / 30.5% | 42.5% / 45.4% | 25% each | driver |
+| pre-driver edge at the unit gates | 6.1 ps | 9.5 ps | 4.5 ps | 10 ps (project row) | driver |
+| level-dependent delay / unit gate skew, driver gate nets | 1.41 / 0.86 ps | 1.52 / 0.97 ps | 1.55 / 0.90 ps | 2 / 1 ps (project rows) | driver |
+| worst retiming setup / hold margin | 66.9 / 54.3 ps | 68.0 / 50.9 ps | 66.0 / 40.1 ps | 15 ps each | serializer |
+| decode MSB to LSB skew | 2.14 ps | 2.31 ps | 1.80 ps | 2 ps (budget) | serializer |
+| calibration settling after a step | 4.6 ns | 7.6 ns | 3.5 ns | 16 ns (CAL_WAIT) | calibration |
 | replica current, calibration idle | 2.1 uA | 33 uA | 0.78 uA | 100 uA | calibration |
-| optical RLM after training, worst of nominal and 8 mismatch seeds | 98.68% | 98.78% | 99.16% | 95% | model |
+| comparator 1 mV decision at the lowest common mode with zq in place | 0.14 ns at 0.29 V | 0.19 ns at 0.27 V | 0.10 ns at 0.31 V | 0.9 ns (project row) | calibration |
+| optical RLM after training, worst of nominal and 8 mismatch seeds | 99.47% | 99.04% | 98.66% | 95% | model |
 | logic flow, setup / hold slack at the slow and fast corners, detailed route, extracted parasitics | 48.2 / 36.7 ps (slow) |  | 122.7 / 17.2 ps (fast) | 0 | flow |
 
 The logic bench (Verilator around the model, 29 self-checking cases) builds its own
@@ -153,16 +158,23 @@ The planted faults in the same CI run:
 | fault | what it plants | row | figure with the fault |
 |---|---|---|---|
 | replica_half_units | a replica with half its pull-up units | impedance_low | 34.7, 42.0 and 32.1 ohm at tt_25c, ss_100c and ff_0c (driver bench, lowest pad impedance) |
-| trim_bit_order | the middle trim groups in reverse bit order | rlm_trained | 97.17, 96.37 and 97.94 % at tt_25c, ss_100c and ff_0c (model bench, worst seed), so the row no longer catches it (a listed miss) |
-| trim_bit_order_level | the same patch | trim_level_down | 7.9, 4.5 and 19.2 % at tt_25c, ss_100c and ff_0c (driver bench, one middle level alone) |
+| trim_bit_order | the middle trim groups in reverse bit order | rlm_trained | 96.66, 94.71 and 97.48 % at tt_25c, ss_100c and ff_0c (model bench, worst seed), caught at ss_100c |
+| trim_bit_order_level | the same patch | trim_level_down | 7.9, 4.5 and 19.1 % at tt_25c, ss_100c and ff_0c (driver bench, one middle level alone) |
 | calibration_timeout | a calibration time-out that never fires | logic_failures | 3 failures (zq_open, zq_short, search_budget end without the time-out flag) |
-| monitor_no_handshake | training that takes the monitor's value without waiting for its acknowledge | logic_failures | 18 failures |
+| monitor_no_handshake | training that takes the monitor's value without waiting for its acknowledge | logic_failures | 19 failures |
 | flow_hold_repair | a flow script without hold repair | flow_hold_fast | -38.0 ps of hold slack at the fast corner and -70.8 ps at the slow one (flow bench) |
 
-`doc/datasheet.rst` has the rest of the figures, and its limitations include two
-findings of the crossed corners, which are run outside CI (the comparator's
-decision at its lowest common mode at ss and 0 °C, and the mux4's sensitivity to
-the clock phases' duty cycle).
+Every FinFET of every cell carries a gate, drain and drain-to-gate load by its fin
+count, taken from the kit's extracted standard cells, besides the wire loads
+(`doc/notes/device-loads.md`). The lane feeds the slice through a package and bump
+model on both rails, and the slice carries 1.2 nF of its own decoupling; each run
+starts with the package at the running slice's mean current
+(`doc/notes/lane-supply-network.md`). Each mux4 window opens and closes on rising
+phase edges, so the phases' duty cycle moves no data edge, and CI runs the lane at
+ss with every phase at 48 % duty and ck90 and ck270 3 ps late. `make
+lane-impaired` runs the 52 % case and the other corners, and `make clock-floor`
+the serializer path at slower and slower clocks. `doc/datasheet.rst` has the rest
+of the figures and the limitations.
 
 The model carries each mismatch seed's own driver levels, from a DC run of the
 driver bench's level deck at the seed's calibrated codes, and a delay for each of
@@ -176,8 +188,8 @@ measured Tx_Dj and Tx_DCD. AMI_Init is linear and blind to the level codes
 Outside CI, `make crossed` runs the block benches at the crossings of supply,
 temperature and passive spread that the specification allows
 (`doc/crossed_corners.rst`), `make wires` and `make wire-scan` run the lane with
-every wire load scaled (`doc/wire_study.rst`, the lane still carries PRBS7 at twice
-the estimate and fails in the serializer at three times), and `make bathtub` gives
+every wire load scaled (`doc/wire_study.rst`; those runs predate the device loads
+and the supply network), and `make bathtub` gives
 a bathtub estimate from the model at ss (`doc/model.rst`, 0.554 UI at 1e-12 with an
 assumed 0.3 ps rms of random jitter and 0.5 mV rms of noise).
 
@@ -186,7 +198,7 @@ writes the same plot; the datasheet has ss and ff):
 
 ![far-pad eye at tt](doc/plots/eye_tt.png)
 
-The training steps at tt, from the same CI run (model bench, nominal case;
+The training steps at tt, from the CI run of commit c491aed (model bench, nominal case;
 `make training-trace` writes the same plot):
 
 ![training at tt](doc/plots/training_trace.png)
@@ -210,17 +222,19 @@ lane run from the other divider start state), `make lane-mixed-start` (the lane
 from the two start states in which the dividers disagree), `make training-trace` (the model
 bench at tt and its training plot), `make study` (the linear channel study),
 `make crossed`, `make crossed-lane` (the lane at ss and 0 °C and at ff, 100 °C
-and 0.665 V), `make wires`, `make wire-scan` and `make bathtub` (above),
+and 0.665 V), `make lane-impaired` (the lane at 48 % and 52 % duty with 3 ps of
+skew in the cases that CI leaves out), `make clock-floor` (the serializer path at
+slower and slower clocks), `make wires`, `make wire-scan` and `make bathtub` (above),
 `make flow` (the flow bench on `FLOW_CORES` threads, 4 unless given),
 `make signoff` (the whole sign-off run).
 
 CI runs `.ci/run`, which installs what it uses, builds, runs `make test` beside
 `signoff run signoff/kahlevel.toml` whole, prints `signoff/pending`, and ends with
-its own wall and CPU time. On 8 cores the run of commit 10980a0 took 37 min 38 s
-and 252.7 CPU minutes. The benches took 22.7 minutes, the longest being the four
-lane runs (14 to 22 minutes each with their chains, 18 to 25 CPU minutes) and the
-flow bench (two threads, 21.0 CPU minutes), and the planted faults 14.0 minutes after
-them. Every bench and planted fault runs its own chain, and the CPU time of each run
+its own wall and CPU time. On 8 cores the run of commit 4080b41 took 47 min 27 s
+and 262.9 CPU minutes. The benches took 28.1 minutes, the longest being the five
+lane runs (15 to 28 minutes each with their chains and mean decks, 20 to 31 CPU
+minutes) and the flow bench (two threads, 18.7 CPU minutes), and the planted faults
+18.6 minutes after them. Every bench and planted fault runs its own chain, and the CPU time of each run
 grows by a third to a half when all 8 cores are busy.
 
 ## Documents

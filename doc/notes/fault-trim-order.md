@@ -8,7 +8,7 @@ When the trim legs were widened to meet the per-level trim rows, the lines aroun
 
 ## Training no longer misses the reversed order
 
-On the widened trim legs the model bench, run on a patched copy of commit d8c347c (schematic tables, model), trained the reversed bits to codes 14/14 and reached 97.17, 96.37 and 97.94 % at tt_25c, ss_100c and ff_0c, worst of the nominal case and the eight seeds. Each trim step is now 1.9 to 2.9 % of the middle eye in place of 1.3 to 1.9 %, and the neighbourhood search finds a pair of codes whose levels lie close enough to the linear ones even though the codes no longer move the levels in order. The trained RLM row therefore does not catch this slip any more. It stays on the pending list as a listed miss.
+On the widened trim legs the model bench, run on a patched copy of commit d8c347c (schematic tables, model), trained the reversed bits to codes 14/14 and reached 97.17, 96.37 and 97.94 % at tt_25c, ss_100c and ff_0c, worst of the nominal case and the eight seeds. Each trim step is now 1.9 to 2.9 % of the middle eye in place of 1.3 to 1.9 %, and the neighbourhood search finds a pair of codes whose levels lie close enough to the linear ones even though the codes no longer move the levels in order. The trained RLM row therefore did not catch this slip any more, and it stood on the pending list as a listed miss. With the per-fin device loads (device-loads.md) training on the reversed bits reached 94.7 % at ss_100c in the CI run of commit 9410c78, below the row's 95 %, so the row catches the slip again at that corner alone and the listed miss was taken off the list.
 
 ## Held to the trim row
 
