@@ -55,3 +55,7 @@ At tt_25c the same nodes lead and drift about 17 times slower than at ss_100c (0
 At ss_100c the ten largest drifts are all stored 0s that rise toward VDD. The worst is the master node of the ck1g divider (xclk.xdiv2.mst), closely followed by the second latch of every 2:1 mux (lb_x, 309 mV at 20 MHz). Both hold for half a ck2g period, one whole quarter-rate period, which is the longest hold in the path. Next comes the master of the first retiming flops (r_m, 225 mV), which holds for half as long. The ck2g divider and the mux4 retimers also hold for half a quarter-rate period.
 
 The mechanism is leakage through one off transistor. A C2MOS stage stores the inverse of its input, and its clocked PMOS and NMOS are both off while it holds. When the input changes during the hold, the data transistor on the side of the opposite rail turns on, so only the clocked transistor, which is off, separates the node from that rail. The divider's master sees its input change in every hold, because the slave is transparent then, and the mux2's second latch sees it whenever the next bit on d1 differs. In these runs the off clocked PMOS charged a stored 0 faster than the off clocked NMOS discharged a stored 1, so the 0s go first.
+
+## On the cells sized for the device loads
+
+The clock buffers and dividers were resized after these runs (clock-buffers-device-loads.md). The bench then ran by hand at ss_100c with `--mhz 50 20` on the netlists of the CI run of commit 9410c78 (schematic, the cells of commit 4080b41). At 50 MHz every symbol was right, with the ck1g divider's state node (xclk.xdiv2.state) 191 mV from its rail; at 20 MHz the main and post symbols were right but the bench counted 3 clock errors, with the same node 328 mV from its rail (434 and 569 CPU s). The resized divider leaks faster, so the floor rose from 20 MHz to 50 MHz, and the datasheet states 50 MHz.
