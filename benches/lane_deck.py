@@ -42,9 +42,9 @@ OP_OPTIONS = ".options noopiter gminsteps=0"
 # loop (both rails, 0.6 nH) resonates near 190 MHz, and sqrt(L/C) is 0.71 ohm.
 RAIL_OHM = 0.05
 RAIL_HENRY = 0.3e-9
-START_STEP = 25e-12            # points of the lead-in load
-START_SMOOTH = 4 * UI          # one clock period, over which the lead-in load is averaged
-START_FADE = 4 * UI            # the lead-in load falls to zero over this, ending at the window
+START_STEP = 25e-12            # points of the start load
+START_SMOOTH = 4 * UI          # one clock period, over which the start load is averaged
+START_FADE = 4 * UI            # the start load falls to zero over this, ending at the window
 
 # The running mean current comes from a short deck that sends a de Bruijn sequence of the
 # four levels (every ordered pair of symbols once in 16), so one cycle of it weighs every
@@ -469,7 +469,7 @@ def mean_window(t_first):
 
 
 def lead_in_load(op_current, running, times, currents, end):
-    """(time, A) points of the load that tops the slice's lead-in current up to the running mean.
+    """(time, A) points of the load that tops the slice's warm-up current up to the running mean.
 
     Until the pipeline is full the slice draws less than it does running, and that
     deficit would ring the package through the first checked symbols. The mean deck
@@ -481,7 +481,7 @@ def lead_in_load(op_current, running, times, currents, end):
         if not (math.isfinite(value) and 0 < value < 1):
             raise ValueError(f"{name} supply current {value} A is not a slice's")
     if not end > START_FADE:
-        raise ValueError(f"the lead-in ends at {end:.3e} s, before its load could fade")
+        raise ValueError(f"the warm-up ends at {end:.3e} s, before its load could fade")
     points = [(0.0, running - op_current)]
     for time in np.arange(START_STEP, end - START_STEP / 2, START_STEP):
         begin, stop = max(0.0, time - START_SMOOTH / 2), time + START_SMOOTH / 2
@@ -492,7 +492,7 @@ def lead_in_load(op_current, running, times, currents, end):
 
 
 def start_text(points):
-    """The runs' start file: the lead-in load between the slice's rails.
+    """The runs' start file: the start load between the slice's rails.
 
     A B source sets no breakpoint at its points, and its pwl holds the last value,
     which is zero, because the table ends flat.
@@ -572,7 +572,7 @@ def circuit(args, part, ideal=False):
 
 def build(args, part):
     """A run's deck, which starts from the shared operating point when nodeset names its file,
-    with the lead-in load of the start file, so that the package starts at the running mean."""
+    with the start load of the start file, so that the package starts at the running mean."""
     lines, first = circuit(args, part)
     stop = stop_time(first, part.checked)
     lines = ["* kahlevel lane, recorded words through the slice, pads and channel"] + lines
@@ -607,7 +607,7 @@ def operating_point(args, part):
     Every run holds the same preamble through its operating point, so this one
     solution serves all of them. It is taken from a transient start, where the
     dividers' .ic holds, and written at OP_STOP, before any source moves. Its supply
-    current is the slice's with the clocks stopped, since the lead-in load is not here.
+    current is the slice's with the clocks stopped, since the start load is not here.
     """
     lines, _ = circuit(args, part)
     lines = ["* kahlevel lane, shared operating point"] + lines
@@ -655,7 +655,7 @@ def mean_deck(args):
 
 
 def read_start(op_supply, mean_supply, window):
-    """Slice current in the operating point, the running mean, and the lead-in load, from the
+    """Slice current in the operating point, the running mean, and the start load, from the
     op and mean folders' files."""
     t, i = load_wave(op_supply)
     if t[-1] < OP_STOP * (1 - 1e-6):
