@@ -112,8 +112,9 @@ strobes the comparator five times and takes the majority. Each strobe is one cyc
 high and three low, because the comparator's hold capacitors take up to 1.3 ns
 (ss) to recharge through the ladder after a decision. A decision therefore takes
 CAL_WAIT plus 21 cycles, 37 cycles at the reset value. The reset CAL_WAIT of 16
-cycles (16 ns) is more than twice the 6.7 ns of settling that the calibration
-bench measures at ss_100c with zq's package and board capacitance.
+cycles (16 ns) is more than twice the 7.6 ns of settling that the calibration
+bench measures at ss_100c with zq's package and board capacitance (measured
+figures).
 
 A search moves its code one step a decision until the decision changes sign. It
 then goes on stepping by its decisions around the crossing for 144 more steps, and
@@ -187,7 +188,10 @@ Training stops when every neighbour has been rejected (seven after a kept step,
 because the way back is known to be worse) or after TRAIN_BUDGET kept steps, and
 leaves the best codes in place. TRAIN_STEPS holds the kept steps of the last
 training, train_budget_used says that it stopped at its budget, and train_clamp
-that it ended with c10 or c01 at 0 or 31.
+that it ended with c10 or c01 at 0 or 31. From codes far from the best ones, such
+as c10 = c01 = 0, the reset TRAIN_BUDGET can run out before the best codes are
+reached (train_budget_used), so training starts from the reset codes or from codes
+trained before.
 
 Each reading is a four-phase handshake with a tag:
 
@@ -315,8 +319,10 @@ The slice:
    * - ck0, ck90, ck180, ck270
      - in
      - 1 each
-     - 4 GHz quadrature clocks, each phase 48 % to 52 % duty and within 3 ps
-       of quadrature; 50 MHz or faster while the slice must hold its data
+     - 4 GHz quadrature clocks, each phase 48 % to 52 % duty; 50 MHz or faster
+       while the slice must hold its data. A quadrature error narrows the eyes:
+       with ck90 and ck270 3 ps late or early the worst eye at ss_100c falls
+       below 0.45 UI.
    * - ck2g, ck1g
      - out
      - 1 each
@@ -730,9 +736,13 @@ ck2g behind three kit buffers. Its far end is the project's channel model and th
 modulator's pads and 100 ohm termination. The slice's VDD and VSS reach the
 bench supply through 50 mohm and 0.3 nH each, for the package and the slice's
 share of flip-chip bumps, and the slice carries its own decoupling (Supply). The
-127 symbols are split into two runs from one shared operating point, each with its
-own warm-up, and integrated with Gear's rule at a 2.25 ps maximum step under KLU
-(2 ps for a run that loses its step at 2.25 ps under both solvers). Each run
+bench checks pattern symbols 8 to 134, one period of PRBS7. Since 127 is 3 mod 4,
+each pattern symbol comes round on each of the four quarter-rate lanes, and the
+pattern meets the lanes in four alignments over 508 symbols, of which the bench
+checks one. The 127 symbols are split into two runs from one shared operating
+point, each with its own warm-up, and integrated with Gear's rule at a 2.25 ps
+maximum step under KLU (2 ps for a run that loses its step at 2.25 ps under both
+solvers). Each run
 starts with the package carrying the running slice's mean current, which a short
 deck of the same bench measures, and a bench load draws the difference until the
 first checked symbol reaches the driver, so the package's resonance is not rung
@@ -862,13 +872,15 @@ and ``model``.
      - lane, schematic and model
    * - worst eye, every wire load doubled
      - 
-     - not measured
+     - fails: at wirescale 2, which also doubles the per-fin device loads, the
+       lane does not carry PRBS7
      - 
      - 0.40 UI at ss (stretch)
      - lane, schematic
    * - worst eye, every phase at 48 % duty, ck90 and ck270 3 ps late
      - 
-     - 0.479 UI
+     - 0.479 UI on the lane bench's one alignment of the pattern on the four
+       lanes; over every alignment below 0.45 UI, so the row is not met
      - 
      - 0.45 UI at ss (project row)
      - lane, schematic
@@ -1138,13 +1150,14 @@ measured, except at ss and 0 °C, where the calibration bench stops (below), and
 and 0.665 V (``make crossed-lane``, schematic) carried PRBS7 without error, with its
 worst eye at 0.602 and 0.630 UI.
 
-With every wire load doubled the lane carries PRBS7 without error at the three
-corners, with its worst eye at 0.554 UI (tt), 0.576 UI (ss) and 0.588 UI (ff), and
-every serializer retiming stage keeps at least 55 ps (``make wires``, lane and
-serializer benches, schematic, made with the lane decks' earlier 1 Gohm node shunt).
-With the device loads, which scale with wirescale, the lane's code chain no longer
-completes at ss with wires doubled (signoff/pending), while the serializer bench
-holds every row there (``doc/notes/mux4-device-loads.md``). At three times the estimate
+Before the device loads, with every wire load doubled the lane carried PRBS7
+without error at the three corners, with its worst eye at 0.554 UI (tt), 0.576 UI
+(ss) and 0.588 UI (ff), and every serializer retiming stage kept at least 55 ps
+(``make wires``, lane and serializer benches, schematic, made with the lane decks'
+earlier 1 Gohm node shunt). With the device loads, which scale with wirescale, the
+lane itself fails at ss with wires doubled: it does not carry PRBS7 there, and its
+code chain does not complete (signoff/pending), while the serializer bench holds
+every row there (``doc/notes/mux4-device-loads.md``). At three times the estimate
 the serializer fails at ss (``doc/wire_study.rst``, ``make wire-scan``).
 
 .. image:: plots/wire_margin.png
@@ -1162,9 +1175,11 @@ Limitations
   no extracted parasitics. Only the logic is placed and routed, by the flow bench.
   Before the per-fin device loads the lane carried PRBS7 at twice the wire-load
   estimate and the serializer failed at three times (``doc/wire_study.rst``). With
-  them the serializer holds every row at twice the estimate, but the lane's code
-  chain does not complete there (its transition-delay table is too short), so the
-  lane is not measured with wires doubled.
+  them the serializer holds every row at twice the estimate, but the lane fails
+  the stretch row there: at wirescale 2, which also doubles the per-fin device
+  loads, the lane does not carry PRBS7 at ss_100c on the codes calibrated and
+  trained there at wirescale 1, and its code chain does not complete (its
+  transition-delay table is too short).
 - The comparator decides 1 mV in 0.26 ns at ss and 0 °C at the lowest common mode
   that calibration presents with zq in place (0.27 V), and the high window check
   with zq shorted (0.15 V, -0.30 V of input) in 0.34 ns, against the one ck1g

@@ -5,10 +5,10 @@ The plan was reviewed before any design work by reviewers who had no part in it
 and saw only the requirements and the plan. They worked concrete cases through
 it and reported the faults they could show. A second reading of the plan added
 DR7 to DR11, the review of the first lane and of the calibration plan added
-DR12 to DR19, and the review of the built specification added DR22 to DR40. Each
-table keeps the failing case, how severe it is, what we changed, and the test or
-run that covers it. Every part that DR1 to DR21 name is built, and the last table
-says which of DR22 to DR40 are not mended yet.
+DR12 to DR19, the review of the built specification added DR22 to DR40, and DR41
+came after it. Each table keeps the failing case, how severe it is, what we
+changed, and the test or run that covers it. Every part that DR1 to DR21 name is
+built, and the last table says which of DR22 to DR41 are not mended yet.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,8 @@ says which of DR22 to DR40 are not mended yet.
        slow-corner transient of DAC, replica and zq, and a model that returns
        unsettled values before it.
      - Calibration bench settling runs at every corner (row
-       calibration_settle, 6.7 ns at ss against the 16-cycle reset wait), and
+       calibration_settle, 7.6 ns at ss in the CI run of commit 4080b41,
+       against the 16-cycle reset wait), and
        the model, which returns the node's unsettled value before the wait.
    * - DR11
      - A post-cursor 4:1 mux that is only the main one with rotated inputs
@@ -641,6 +642,13 @@ DR40. No limit was eased, and the per-level trim rows were added to the lock.
        is taken over the checked symbols only. The mean deck adds about a fifth
        to a lane's CPU time.
      - Lane at three corners with the supply model.
+   * - DR41
+     - The lane bench checks one of PRBS7's four lane alignments; over all
+       four, 3 ps of ck90 and ck270 skew narrows the worst eye at ss below
+       0.45 UI.
+     - project row met on one alignment
+     - Open in signoff/pending.
+     - None.
 
 The reviewer of the changed plan found these sound: the rising-edge windows at ss
 and ff, the wider trim (45 to 55 ohm and total conductance within 0.5 %), the outer

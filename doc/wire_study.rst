@@ -1,13 +1,16 @@
 Wire-load study
 ===============
 
-Every wire capacitor of the slice is written with ``cscale*wirescale``, so one
-parameter scales all of the estimated wire loads together and leaves the devices and
-the ideal resistors alone. We ran the lane bench and the serializer bench on the
-schematics with the wire loads at 1, 1.5, 2 and 3 times their estimate at ss_100c,
-and at twice their estimate at tt_25c and ff_0c. The specification's stretch row asks
-for the worst eye to stay at least 0.40 UI wide at the slow corner with every wire load
-doubled. The lane gives 0.576 UI there.
+Every wire capacitor of the slice is written with ``cscale*wirescale``, and so is
+every FinFET's per-fin gate, drain and drain-to-gate load, so one parameter scales
+all of the estimated wire loads and the device loads together and leaves the
+transistors and the ideal resistors alone. The lane bench and the serializer bench
+were run on the schematics with the wire loads at 1, 1.5, 2 and 3 times their
+estimate at ss_100c, and at twice their estimate at tt_25c and ff_0c. The
+specification's stretch row asks for the worst eye to stay at least 0.40 UI wide at
+the slow corner with every wire load doubled. The lane gave 0.576 UI there in these
+runs, which predate the per-fin device loads; with them it fails the row (datasheet,
+Limitations).
 
 Wire loads
 ----------

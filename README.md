@@ -41,12 +41,13 @@ met or not built yet.
 
 Every row of the specification's limits at every corner, from the CI run of
 commit 4080b41 (`.ci/run` on a clean clone, its `spec/values.csv` written out by
-`python3 doc/signoff_table.py`). Values are in the row's unit. rlm_trained comes
-from the model, model_agreement compares the model with the transistors, the logic
-rows come from Verilator and Icarus, the flow rows from the kit's OpenROAD flow
-run through detailed routing and extraction and timed on the extracted parasitics
-at its own slow and fast corners, and every other row from ngspice on the
-schematics. The logic and flow rows have no corner of their own and stand under
+`python3 doc/signoff_table.py`, with one cell written by hand: the stretch row
+with every wire load doubled, which that run left without a figure and which
+fails). Values are in the row's unit. rlm_trained comes from the model,
+model_agreement compares the model with the transistors, the logic rows come from
+Verilator and Icarus, the flow rows from the kit's OpenROAD flow run through
+detailed routing and extraction and timed on the extracted parasitics at its own
+slow and fast corners, and every other row from ngspice on the schematics. The logic and flow rows have no corner of their own and stand under
 tt_25c.
 
 | row | limit | tt_25c | ss_100c | ff_0c |
@@ -82,16 +83,17 @@ tt_25c.
 | flow_setup_fast | at least 0 ns | 0.1227 |  |  |
 | flow_hold_fast | at least 0 ns | 0.01721 |  |  |
 | flow_violations | at most 0 | 0 |  |  |
-| eye_width_wires_doubled (wirescale 2.0) | at least 0.4 UI (stretch) |  | not measured |  |
+| eye_width_wires_doubled (wirescale 2.0) | at least 0.4 UI (stretch) |  | fails (the lane does not carry PRBS7) |  |
 | rlm_linear | at least 95 % (stretch) | 99.44 | 99.49 | 98.85 |
 
 That run ended in SIGNOFF PASS: all 50 items of the specification and the
 project's rows passed, and all six planted faults were caught (trim_bit_order
 fails the trained RLM row at ss_100c alone). The stretch row with every wire load
-doubled was not measured, because the lane's code chain stops there, and
-`signoff/pending` lists it beside the open items that have no row, the CI time
-among them. Beside it, `make test` passed its 811 tests and the model core's 419
-checks. The run took 47 min 27 s of wall time and 262.9 CPU minutes on 8 cores,
+doubled fails: at wirescale 2, which also doubles the per-fin device loads, the
+lane does not carry PRBS7 at ss_100c, and in CI its code chain stops before the
+lane runs, so the row has no figure. `signoff/pending` lists it beside the open
+items that have no row, the CI time among them. Beside it, `make test` passed its
+811 tests and the model core's 419 checks. The run took 47 min 27 s of wall time and 262.9 CPU minutes on 8 cores,
 over both the 30 minutes that CI aims at and the 150 CPU minutes of its budget
 (design review DR38).
 
@@ -111,8 +113,8 @@ same corner.
 | outer swing, far pad | 0.461 Vppd | 0.441 Vppd | 0.481 Vppd | 0.36 Vppd at ss | lane |
 | energy, slice with clock buffers, replica and comparator idle | 0.446 pJ/bit | 0.414 pJ/bit | 0.496 pJ/bit | 0.6 pJ/bit at tt | lane |
 | largest difference from the model, eye heights and widths | 6.7% | 6.7% | 8.3% | 20% | lane, schematic and model |
-| worst eye with every wire load doubled |  | not measured |  | 0.40 UI at ss (stretch) | lane |
-| worst eye, every phase at 48 % duty, ck90 and ck270 3 ps late |  | 0.479 UI |  | 0.45 UI at ss (project row) | lane |
+| worst eye with every wire load doubled |  | fails: at wirescale 2, which also doubles the per-fin device loads, the lane does not carry PRBS7 |  | 0.40 UI at ss (stretch) | lane |
+| worst eye, every phase at 48 % duty, ck90 and ck270 3 ps late |  | 0.479 UI on the lane bench's one alignment of the pattern on the four lanes; over every alignment below 0.45 UI, so the row is not met |  | 0.45 UI at ss (project row) | lane |
 | supply droop at the slice | 6.9 mV | 6.5 mV | 7.0 mV |  | lane |
 | calibrated codes zc_o, zc_m / bp_o, bn_o / bp_m, bn_m | 16, 13 / 29, 32 / 35, 26 | 23, 21 / 39, 32 / 27, 46 | 10, 7 / 30, 27 / 36, 21 |  | lane, model and logic |
 | trained codes c10, c01 | 12, 13 | 10, 13 | 13, 13 |  | lane, model and logic |
@@ -171,10 +173,13 @@ model on both rails, and the slice carries 1.2 nF of its own decoupling; each ru
 starts with the package at the running slice's mean current
 (`doc/notes/lane-supply-network.md`). Each mux4 window opens and closes on rising
 phase edges, so the phases' duty cycle moves no data edge, and CI runs the lane at
-ss with every phase at 48 % duty and ck90 and ck270 3 ps late. `make
-lane-impaired` runs the 52 % case and the other corners, and `make clock-floor`
-the serializer path at slower and slower clocks. `doc/datasheet.rst` has the rest
-of the figures and the limitations.
+ss with every phase at 48 % duty and ck90 and ck270 3 ps late. A quadrature error
+still moves the boundaries that ck90 and ck270 set. The lane bench checks pattern
+symbols 8 to 134, and since 127 is 3 mod 4, PRBS7 meets the four quarter-rate lanes
+in four alignments, of which the bench checks one. `make lane-impaired` runs the
+52 % case and the other corners, and `make clock-floor` the serializer path at
+slower and slower clocks. `doc/datasheet.rst` has the rest of the figures and the
+limitations.
 
 The model carries each mismatch seed's own driver levels, from a DC run of the
 driver bench's level deck at the seed's calibrated codes, and a delay for each of
