@@ -468,7 +468,7 @@ def mean_window(t_first):
     return tuple(t_first + symbol * UI + MEAN_LATENCY for symbol in MEAN_WINDOW)
 
 
-def lead_in_load(op_current, running, times, currents, end):
+def start_load(op_current, running, times, currents, end):
     """(time, A) points of the load that tops the slice's warm-up current up to the running mean.
 
     Until the pipeline is full the slice draws less than it does running, and that
@@ -670,7 +670,7 @@ def read_start(op_supply, mean_supply, window):
         raise ValueError(f"{window}: not a time in {text.strip()!r}") from None
     times, currents = load_wave(mean_supply)
     running = mean_current(times, currents, begin, end)
-    return float(i[-1]), running, lead_in_load(float(i[-1]), running, times, currents, begin)
+    return float(i[-1]), running, start_load(float(i[-1]), running, times, currents, begin)
 
 
 def nodeset_text(text):

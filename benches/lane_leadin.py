@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Far-pad error of a split lane run against the repeated pattern, for lead-ins of each length, on the linear channel."""
+"""Far-pad error of a split lane run against the repeated pattern, for each number of symbols sent ahead of the checked ones, on the linear channel."""
 
 import argparse
 import pathlib

@@ -607,15 +607,15 @@ def write_supply(path, times, currents):
     path.write_text("".join(f" {t:.10e}  {i:.10e} \n" for t, i in zip(times, currents)))
 
 
-def lead_in_supply(t):
+def start_supply(t):
     """7 mA until 0.5 ns, then 10 mA and 30 mA in turn each UI."""
     return np.where(t < 0.5e-9, 7e-3, np.where((t // lane_deck.UI) % 2 == 0, 10e-3, 30e-3))
 
 
-def test_lead_in_load_tops_the_slice_up_to_the_running_mean(tmp_path):
+def test_start_load_tops_the_slice_up_to_the_running_mean(tmp_path):
     write_supply(tmp_path / "op.txt", np.linspace(0.0, 1e-12, 12), np.full(12, 7e-3))
     t = np.arange(0.0, 3e-9, 0.1e-12)
-    write_supply(tmp_path / "mean.txt", t, lead_in_supply(t))
+    write_supply(tmp_path / "mean.txt", t, start_supply(t))
     window = (1.5e-9, 1.5e-9 + 16 * lane_deck.UI)
     (tmp_path / "window.txt").write_text(f"start={window[0]:.6e}\nstop={window[1]:.6e}\n")
     op, mean, points = lane_deck.read_start(tmp_path / "op.txt", tmp_path / "mean.txt", tmp_path / "window.txt")
@@ -623,7 +623,7 @@ def test_lead_in_load_tops_the_slice_up_to_the_running_mean(tmp_path):
 
     load = dict(points)
     assert load[0.0] == pytest.approx(13e-3, rel=1e-3)
-    # the slice and the load together draw the running mean through the lead-in
+    # the slice and the load together draw the running mean until the load fades
     times = np.array(sorted(load))
     assert load[times[times > 0.3e-9][0]] == pytest.approx(13e-3, rel=1e-3)
     assert abs(load[times[(times > 0.7e-9) & (times < 1.2e-9)][0]]) < 0.1e-3
@@ -640,7 +640,7 @@ def test_lead_in_load_tops_the_slice_up_to_the_running_mean(tmp_path):
 def test_start_from_bad_files_fails(tmp_path):
     write_supply(tmp_path / "op.txt", np.linspace(0.0, 1e-12, 12), np.full(12, 7e-3))
     t = np.arange(0.0, 3e-9, 1e-12)
-    write_supply(tmp_path / "mean.txt", t, lead_in_supply(t))
+    write_supply(tmp_path / "mean.txt", t, start_supply(t))
     (tmp_path / "window.txt").write_text("start=1e-9\nstop=2e-9\n")
     arguments = ["start", "--op", str(tmp_path / "op.txt"), "--mean", str(tmp_path / "mean.txt"),
                  "--window", str(tmp_path / "window.txt"), str(tmp_path / "start.sp")]

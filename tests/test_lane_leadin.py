@@ -32,13 +32,13 @@ def test_ideal_channel_needs_one_symbol_for_the_tap():
     for start, count in zip(ll.RUN_STARTS, ll.RUN_LENGTHS):
         run = ll.split_run(LEVELS, taps, start, count, 1, 3)
         assert run == pytest.approx(reference[[(start + n) % 127 for n in range(count)]], abs=1e-12)
-    # without any lead-in the first symbol's post-cursor comes from the held level
+    # with no symbol sent ahead the first symbol's post-cursor comes from the held level
     run = ll.split_run(LEVELS, taps, 8, 4, 0, 3)
     wrong = 0.7 * 0.15 * abs((2 * 3 / 3 - 1) - (2 * LEVELS[7] / 3 - 1))
     assert abs(run[0] - reference[8]) == pytest.approx(wrong, abs=1e-12)
 
 
-def test_slow_tail_error_falls_with_the_lead_in():
+def test_slow_tail_error_falls_with_more_symbols_sent_ahead():
     rows = ll.study(ll.cursor_taps(slow_step()), leads=(1, 4, 16, 64))
     outer = [row[1] for row in rows]
     assert all(a > b for a, b in zip(outer, outer[1:]))

@@ -236,11 +236,15 @@ slower and slower clocks), `make wires`, `make wire-scan` and `make bathtub` (ab
 CI runs `.ci/run`, which installs what it uses, builds, runs `make test` beside
 `signoff run signoff/kahlevel.toml` whole, prints `signoff/pending`, and ends with
 its own wall and CPU time. On 8 cores the run of commit 4080b41 took 47 min 27 s
-and 262.9 CPU minutes. The benches took 28.1 minutes, the longest being the five
-lane runs (15 to 28 minutes each with their chains and mean decks, 20 to 31 CPU
-minutes) and the flow bench (two threads, 18.7 CPU minutes), and the planted faults
-18.6 minutes after them. Every bench and planted fault runs its own chain, and the CPU time of each run
-grows by a third to a half when all 8 cores are busy.
+and 262.9 CPU minutes, and the run of commit 641d628, which changed from it only in
+documents, comments, row descriptions and one error message, took 26 min 40 s and
+142.1 CPU minutes, with about 10 CPU minutes a lane bench. The difference is not
+explained, so the CI budget stays open in `signoff/pending`. In the run of commit
+4080b41 the benches took 28.1 minutes, the longest being the five lane runs (15 to
+28 minutes each with their chains and mean decks, 20 to 31 CPU minutes) and the
+flow bench (two threads, 18.7 CPU minutes), and the planted faults 18.6 minutes
+after them. Every bench and planted fault runs its own chain, and the CPU time of
+each run grows by a third to a half when all 8 cores are busy.
 
 ## Documents
 

@@ -33,15 +33,15 @@ The 300 pF cut misses the eye-width row. The slice keeps 1.2 nF, which meets it 
 
 ## Start at the running mean
 
-The network rings for several ns, far longer than a run's lead-in, so the runs must not start it with a step. The bench takes three steps before the transistor runs:
+The network rings for several ns, far longer than the part of a run before its first checked symbol, so the runs must not start it with a step. The bench takes three steps before the transistor runs:
 
 - The operating-point deck gives the slice's current with the clocks stopped (`supply_op_ma`).
 - A mean deck runs the slice on an ideal supply from the shared operating point and sends a de Bruijn sequence of the four levels, in which every ordered pair of symbols occurs once in 16 symbols. Its current over one cycle of that sequence, as it passes the driver, is the running mean (`supply_mean_ma`).
-- Each run gets a load across the slice's rails (`bstart`, in `start.sp`) that carries the running mean less the slice's own current, averaged over a clock period, through the lead-in. The load fades to zero over one clock period and is zero from the moment the mean deck's window opens, before the first checked symbol reaches the driver.
+- Each run gets a load across the slice's rails (`bstart`, in `start.sp`) that carries the running mean less the slice's own current, averaged over a clock period, from the start of the run. The load fades to zero over one clock period and is zero from the moment the mean deck's window opens, before the first checked symbol reaches the driver.
 
 In the operating point the inductors therefore carry the running mean and the decoupling sits at the supply that the running mean leaves. The slice together with the load then draws that mean until the data reach the driver. The load is a bench element and draws nothing while any checked symbol passes the slice.
 
-The load was added after the first run at ss_100c. Without it, with the inductors started at the running mean but the slice drawing its lead-in current, the 11.6 mA between the two rang the network. The rails rose 13 mV above the bench supply in the first ns and swung by about 12 mV through the first 3 ns of checked symbols. That run, with the ss codes of the results below, found an eye of 0.335 UI and a droop of 22.1 mV. Its folder was overwritten by the run in the table.
+The load was added after the first run at ss_100c. Without it, with the inductors started at the running mean but the slice drawing its start-up current, the 11.6 mA between the two rang the network. The rails rose 13 mV above the bench supply in the first ns and swung by about 12 mV through the first 3 ns of checked symbols. That run, with the ss codes of the results below, found an eye of 0.335 UI and a droop of 22.1 mV. Its folder was overwritten by the run in the table.
 
 ## Droop
 
@@ -74,7 +74,7 @@ At tt_25c the model, which knows nothing of the supply, gives a lower eye 0.092 
 
 The mean deck runs 2.09 ns of the whole lane on one simulator process between the operating point and the runs. Most of the cost of the supply model is there. At ss_100c (C_supply_ss, a 2.25 ps step) it took 4,245 Newton iterations against 23,407 for the two runs of the ideal-supply bench, and the runs themselves took 24,026 (2.6% more) with the same time points. The bench's CPU therefore grows by about a fifth, and its wall time by about 2.5 minutes.
 
-The lead-in load is a B source, whose points set no breakpoint. As a current source with a `pwl` it added 107 time points to each run. The mean deck keeps the runs' `pulse` and `pwl` sources and a 2 ps step, because at a 4 ps step the tt_25c deck stopped with "timestep too small" at 46 ps, and at 2.25 ps the ff_0c deck stopped at 650 ps. The same ff_0c deck stopped at the same instant with the package in place of the ideal supply, with ideal capacitors in place of the decoupling cell, and with the words of run0 in place of the pattern.
+The start load is a B source, whose points set no breakpoint. As a current source with a `pwl` it added 107 time points to each run. The mean deck keeps the runs' `pulse` and `pwl` sources and a 2 ps step, because at a 4 ps step the tt_25c deck stopped with "timestep too small" at 46 ps, and at 2.25 ps the ff_0c deck stopped at 650 ps. The same ff_0c deck stopped at the same instant with the package in place of the ideal supply, with ideal capacitors in place of the decoupling cell, and with the words of run0 in place of the pattern.
 
 ## Impaired clocks
 
